@@ -1,0 +1,194 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root design synth.tcl]
+set spec_path [file join $root design jorvaf.spec]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc scratch {} {
+    set dir [file join [::tcltest::temporaryDirectory] synth_[pid]_[clock clicks]]
+    file mkdir $dir
+    return $dir
+}
+
+# KNOWN BILINEAR ANSWER
+
+# Second-order Butterworth low-pass at fc/fs = 0.1 (Q = 0.7071), from R. Bristow-Johnson,
+# "Cookbook formulae for audio EQ biquad filter coefficients", LPF: b0 = 0.0675,
+# a1 = -1.1430, a2 = 0.4128. Without the prewarp b0 would read 0.0640.
+test synth-bilinear-1 {Butterworth biquad through the prewarped bilinear transform} -body {
+    set fs 48000.0
+    set w0 [synth::prewarp [expr {0.1 * $fs}] $fs]
+    lassign [synth::bilinear_biquad $w0 [expr {1.0 / sqrt(2.0)}] $fs] b0 b1 b2 a1 a2
+    list [near $b0 0.0675 5e-5] [near $b1 0.1349 5e-5] [near $b2 0.0675 5e-5] \
+        [near $a1 -1.1430 5e-5] [near $a2 0.4128 5e-5]
+} -result {1 1 1 1 1}
+
+test synth-bilinear-2 {pole pairs match the table of the architecture, Filter} -body {
+    set pairs [synth::pole_pairs [synth::read_spec $spec_path]]
+    set out {}
+    foreach pair $pairs expected {{11.53 3462 0.9839} {3.466 2963 0.9544} {1.611 2061 0.9315} {0.677 1021 0.9189}} {
+        lassign $expected q f0 radius
+        lappend out [near [dict get $pair q] $q 0.005] [near [dict get $pair f0] $f0 1.0] \
+            [near [dict get $pair radius] $radius 5e-5]
+    }
+    list [synth::chebyshev_order [synth::read_spec $spec_path]] [lsort -unique $out]
+} -result {8 1}
+
+test synth-bilinear-3 {the pole radius of an analog pole on the unit circle maps to 1} -body {
+    lassign [synth::bilinear_pole 0.0 [expr {2.0 * acos(-1.0) * 1000.0}] 56000.0] radius theta
+    list [near $radius 1.0 1e-12] [near $theta [expr {2.0 * atan(acos(-1.0) * 1000.0 / 56000.0)}] 1e-12]
+} -result {1 1}
+
+# KNOWN BIQUAD
+
+# a = 0.5, c = 0.4, e = 0.2, k1 = 0.08, k2 = 0.01 give
+# H = -0.01 (1 + 1/z)^2 / (1 - 1.8/z + 0.9/z^2)
+test synth-biquad-1 {plain section coefficients} -body {
+    set coef [synth::section_coefficients {D 1 C 0.4 E 0.2 K1 0.08 B 1 A 0.5 K2 0.01} 0.0]
+    set d0 [lindex [dict get $coef den] 0]
+    set values [concat [lmap x [dict get $coef den] { expr {$x / $d0} }] [lmap x [dict get $coef num] { expr {$x / $d0} }]]
+    lmap value $values expected {1 -1.8 0.9 -0.01 -0.02 -0.01} { near $value $expected 1e-12 }
+} -result {1 1 1 1 1 1}
+
+# s = 0.1, t = 0.05 with the same a, c, k1, k2 give
+# H = -0.01 (1 + 1/z)^2 / (1.1 - 1.95/z + 1.05/z^2)
+test synth-biquad-2 {core section coefficients with Cs and Ct} -body {
+    set coef [synth::section_coefficients {D 1 C 0.4 K1 0.08 B 1 A 0.5 K2 0.01 Cs 0.1 Ct 0.05} 0.0]
+    set values [concat [dict get $coef den] [dict get $coef num]]
+    lmap value $values expected {1.1 -1.95 1.05 -0.01 -0.02 -0.01} { near $value $expected 1e-12 }
+} -result {1 1 1 1 1 1}
+
+test synth-biquad-3 {ratios solved for a pole come back to that pole, plain and core} -body {
+    set out {}
+    foreach sensitivity {0 1.0 2.5} {
+        set ratios [synth::section_ratios 0.9839 0.3834 0.03 0.4 $sensitivity]
+        lassign [synth::denominator_poles [dict get [synth::section_coefficients $ratios 0.0] den]] radius theta
+        lappend out [near $radius 0.9839 1e-12] [near $theta 0.3834 1e-12]
+        if {$sensitivity > 0} {
+            set s [dict get $ratios Cs]
+            set t [synth::cap $ratios Ct]
+            lappend out [near [expr {$s / ($s - $t)}] $sensitivity 1e-9]
+        }
+    }
+    lsort -unique $out
+} -result 1
+
+test synth-biquad-4 {finite OTA gain pulls the core radius inwards} -body {
+    set ratios [synth::section_ratios 0.9839 0.3834 0.03 0.4 1.0]
+    lassign [synth::denominator_poles [dict get [synth::section_coefficients $ratios [expr {pow(10, -75 / 20.0)}]] den]] radius
+    expr {$radius < 0.9839 && $radius > 0.9830}
+} -result 1
+
+# GARBLED SPECIFICATIONS
+
+foreach {name file message} {
+    missing-key       synth_missing_key.spec        {missing key 'fstop_hz'}
+    text-number       synth_text_number.spec        {'ripple_db' must be a finite number, got 'half'}
+    fpass-above-fstop synth_fpass_above_fstop.spec  {passband edge 5200.0 Hz must lie below the stopband edge}
+    fstop-nyquist     synth_fstop_above_nyquist.spec {must lie below half the clock}
+    negative-ripple   synth_negative_ripple.spec    {'ripple_db' must be positive}
+    order-too-high    synth_order_too_high.spec     {needs order 14, above the maximum}
+    duplicate-key     synth_duplicate_key.spec      {'fs_hz' is given twice}
+} {
+    test synth-garbled-$name "garbled specification fails: $name, writing nothing" -body {
+        set dir [scratch]
+        set failed [catch {exec [info nameofexecutable] [file join $root design synth.tcl] \
+            -spec [file join $cases $file] -design $dir -spice $dir} output]
+        set files [glob -nocomplain -directory $dir *]
+        file delete -force $dir
+        list $failed [string match "*$message*" $output] [llength $files]
+    } -result {1 1 0}
+}
+
+test synth-garbled-missing-file {a missing specification fails} -body {
+    catch {synth::read_spec [file join $cases synth_no_such_file.spec]} message
+    string match "*cannot read specification*" $message
+} -result 1
+
+# NOISE AGAINST ORDER
+
+set spec [synth::read_spec $spec_path]
+set ranking [synth::rank_orders $spec [synth::pole_pairs $spec]]
+
+proc find_order {ranking qs} {
+    foreach result $ranking {
+        if {[lmap q [dict get $result qs] { format %.2f $q }] eq $qs} { return $result }
+    }
+    return {}
+}
+
+test synth-order-1 {every one of the 24 orders is ranked} -body {
+    llength $ranking
+} -result 24
+
+test synth-order-2 {the quietest order is Q 1.61, 3.47, 0.68, 11.53} -body {
+    lmap q [dict get [lindex $ranking 0] qs] { format %.2f $q }
+} -result {1.61 3.47 0.68 11.53}
+
+test synth-order-3 {rising Q is noisier, with the in-band gains of the architecture} -body {
+    set rising [find_order $ranking {0.68 1.61 3.47 11.53}]
+    set chosen [lindex $ranking 0]
+    set gains [concat [dict get $rising gains] [dict get $chosen gains]]
+    list [expr {[dict get $rising noise_fast_hot] > 1.5 * [dict get $chosen noise_fast_hot]}] \
+        [lmap g $gains expected {5.3 7.6 3.1 1.7 1.8 3.1} { near $g $expected 0.06 }]
+} -result {1 {1 1 1 1 1 1}}
+
+# ROUNDED DESIGN
+
+set design_dir [scratch]
+set run_failed [catch {synth::run $spec_path $design_dir $design_dir} result]
+
+test synth-design-1 {the specification yields a design that holds every budget} -body {
+    if {$run_failed} { return "failed: $result" }
+    return ok
+} -result ok
+
+test synth-core-1 {rounded core inside its radius and angle windows, ripple with 75 dB OTAs} -body {
+    if {$run_failed} { return "no design: $result" }
+    set ppf [dict get $result ppf]
+    set candidate [lindex [synth::core_candidates $spec [lindex [dict get $result scaled] end] 0 \
+        [expr {pow(10, -[dict get $spec ota_gain_db] / 20.0)}]] 0]
+    lassign [synth::shifted_target [lindex [dict get $result scaled] end] [dict get $ppf sensitivity] \
+        [expr {pow(10, -[dict get $spec ota_gain_db] / 20.0)}]] r_target theta_target
+    list [expr {abs([dict get $ppf core_radius] - $r_target) <= [dict get $spec core_radius_tolerance]}] \
+        [expr {abs([dict get $ppf core_theta] / $theta_target - 1.0) <= [dict get $spec core_angle_tolerance]}] \
+        [expr {[dict get $ppf analysis ripple_db] <= [dict get $spec ripple_max_db]}]
+} -result {1 1 1}
+
+test synth-report-1 {report gives spread, total and kT/C for S = 1 and the chosen S in [2, 4]} -body {
+    if {$run_failed} { return "no design: $result" }
+    set fd [open [file join $design_dir report.txt]]
+    set text [read $fd]
+    close $fd
+    set sensitivity [dict get $result ppf sensitivity]
+    list [regexp {Q sensitivity S +1\.0+ +[0-9.]+} $text] [regexp {core spread +[0-9.]+ +[0-9.]+} $text] \
+        [regexp {core units +[0-9]+ +[0-9]+} $text] [regexp {core kT/C, uV fast_hot +[0-9.]+ +[0-9.]+} $text] \
+        [expr {$sensitivity >= 2.0 && $sensitivity <= 4.0}]
+} -result {1 1 1 1 1}
+
+test synth-banks-1 {every captable row becomes a bank of that many units} -body {
+    if {$run_failed} { return "no design: $result" }
+    set fd [open [file join $design_dir banks.spice]]
+    set banks [read $fd]
+    close $fd
+    set fd [open [file join $design_dir captable.csv]]
+    set rows [lrange [split [string trim [read $fd]] \n] 2 end]
+    close $fd
+    set bad {}
+    foreach row $rows {
+        lassign [split $row ,] - cell - capacitor units
+        regexp "\\.subckt ${cell}_$capacitor top bot\n(.*?)\\.ends" $banks -> body
+        if {[regexp -all {sky130_fd_pr__cap_mim_m3_1 w=5 l=5} $body] != $units} { lappend bad ${cell}_$capacitor }
+    }
+    set bad
+} -result {}
+
+file delete -force $design_dir
+
+cleanupTests
