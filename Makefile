@@ -1,17 +1,27 @@
+SHELL := /bin/bash
 CELLS := ota tgate clock_gen bias comparator
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+GENERATED := design/captable.csv design/loads.csv design/report.txt design/values.txt spice/banks.spice
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-TCLSH := tclsh
+CORNERS := tt slow_cold fast_hot
 
-.PHONY: all synth netlists rtl check tests signoff clean
+.PHONY: all synth synth-check netlists rtl loop-deck check tests signoff characterise clean
 
 all: synth netlists rtl
 	signoff sim signoff/jorvaf.toml tone --corner tt
 	signoff sim signoff/jorvaf.toml stopband --corner tt
 
 # SYNTHESIS
+# writes the capacitor table, loads, report, design values and the banks
 synth:
-	$(TCLSH) design/synth.tcl
+	tclsh design/synth.tcl
+
+# the committed outputs must be what the committed script makes of the committed specification
+synth-check: synth loop-deck
+	git diff --exit-code -- $(GENERATED) benches/loop.sp
+
+loop-deck:
+	tclsh benches/loop_deck.tcl
 
 # LEAF CELLS
 netlists: $(NETLISTS)
@@ -29,16 +39,26 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-# TESTS
-tests:
-	$(TCLSH) tests/all.tcl
+# TESTS AND SIGN-OFF
+# the tcltest summary is repeated last, so the run closes on its count
+check: synth-check netlists rtl tests signoff
+	@tail -n 1 build/tests.log
 
-check: netlists rtl tests signoff
+tests:
+	@mkdir -p build
+	set -o pipefail; tclsh tests/all.tcl 2>&1 | tee build/tests.log
 
 signoff: netlists rtl
-	signoff run signoff/jorvaf.toml
-	@echo "PENDING (signoff/pending)"
-	@cat signoff/pending
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "PENDING (signoff/pending)"; cat signoff/pending; \
+	exit $$status
+
+# the switch, phase generator and comparator under full load, outside sign-off
+characterise: netlists
+	for corner in $(CORNERS); do signoff sim benches/characterise.toml cells --corner $$corner; done
 
 clean:
 	rm -rf build

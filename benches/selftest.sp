@@ -44,7 +44,9 @@ xdonebuf done_l 0 0 vddb vddb done sky130_fd_sc_hd__buf_1
 xdut vin vout vcm vtst vth clk test_en test_level cmp_en cmp_clr decision vdd 0 jorvaf
 
 .save v(vdd) v(clk) v(vout) v(test) v(done) v(pass) v(decision) v(test_level)
-.tran {period} {tstop}
+* Icarus cannot go back in time: a 1 us step ceiling keeps ngspice from rejecting a step past an
+* event that the sequencer already took, which d_cosim reports as a time reversal error
+.tran 1u {tstop}
 
 .control
 run

@@ -107,8 +107,11 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
      - A filter that starts railed recovers for milliseconds, longer than settle A, so the
        self-test can fail a good part.
      - moderate
-     - Open: see ``signoff/pending``.
-     - A self-test run from a railed start (not built yet)
+     - Did not hold for this circuit: the self-test started with every integrator output at 0 V
+       (vout 12 mV at 2 us, 0.72 V at 1 ms) still passed at tt, in 7.49 ms, so settle A stays at
+       160 cycles. The run was made once outside CI; the self-test on transistors is judged at tt
+       alone.
+     - ``selftest`` deck with the integrators started at 0 V by ``.ic`` (schematic, tt, outside CI)
    * - S4
      - The search could ship a core whose spread or total is larger than the plain design's.
      - moderate

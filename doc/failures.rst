@@ -2,3 +2,69 @@ Design failures
 ===============
 
 Each failure met while designing is kept here with its cause and its fix.
+
+kT/C budget out of reach within the planned capacitor limits
+-------------------------------------------------------------
+
+The first synthesis run stopped with no capacitor set. The plan gave the switched capacitors
+290 uV rms of kT/C at fast_hot (300 Hz to 3.4 kHz) within 1000 units, 8 pF of integrating
+capacitor and 6 pF of OTA load. With every switched capacitor charging its integrator with 2kT·C
+each clock period, the best split of 1000 units gives 382 uV, and 290 uV needs about 1730 units.
+The plan's figure of 287 uV at about 830 units matches a count of kT·C once per period.
+
+Fix: we raised the kT/C share to 350 uV and the limits to 1400 units, 10 pF of integrating
+capacitor and 8 pF of OTA load (``design/jorvaf.spec``). The synthesis now gives 336 uV at fast_hot
+with 1321 units, 7.0 pF at most per integrating capacitor and 8.0 pF at most of OTA load at cap
+high. With the OTAs' planned 165 uV the estimate is 374 uV against the 400 uV limit, which the model
+has still to confirm (``output_noise`` stands in ``signoff/pending``). The loop bench takes the new
+loads, and the worst margin is 73.3 degrees (fast_hot, schematic).
+
+Straight rounding of the plain sections missed the ripple budget
+-----------------------------------------------------------------
+
+Rounding each group of a plain section to its multiplier moved the pole angle by up to 1%, because
+in the low-Q section the angle rests on the difference C - E of a few units. The rounded filter
+reached 0.56 dB of ripple against the synthesis budget of 0.55 dB. Fix: the synthesis rounds the
+second group first, then searches D within 30% and A within 2 units for the set that holds the
+ripple, gain and loss budgets. The chosen design has 0.534 dB.
+
+Positive feedback does not shrink the core in the chosen design
+-----------------------------------------------------------------
+
+Within the budgets above, the smallest positive-feedback core (S = 2.0) has 158 units and a spread
+of 29.5, against 156 units and 30.5 for the plain core. The spread is lower, the total is not.
+The synthesis reports both and keeps the positive-feedback core. This is the second review's
+case S4 and it stays open in ``signoff/pending``.
+
+Plain switches do not conduct at mid-rail at slow_cold
+-------------------------------------------------------
+
+With minimum nfet_01v8 and pfet_01v8 devices, the switch resistance near vcm at slow_cold (ss,
+1.62 V, 0 C) was 790 to 890 kohm, against about 50 kohm needed for a 100 ns time constant with
+2 pF. Widening the plain devices 18 times would have loaded the phase lines with 6.7 pF. Fix: the
+tgate uses nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (1.26/0.35), with at most 22.4 kohm over
+0.3 to 1.32 V at slow_cold and under 60 pA of leakage at fast_hot.
+
+Short devices leaked in the phase generator
+--------------------------------------------
+
+At L = 0.15 um the phase generator drew 0.23 uA of static current at fast_hot. Fix: every short
+device is 0.18 um long, which leaves 6 nA.
+
+OTA bandwidth at slow_cold below the planned range
+---------------------------------------------------
+
+Alone, with 5 pF of load, the OTA's unity-gain bandwidth is 369 kHz at slow_cold, under the planned
+0.4 MHz, and its current is 3.86 uA at fast_hot, over the planned 3.3 uA (3.14 uA at tt). No row
+reads either figure, and the filter's gain error at slow_cold is +0.025 dB (schematic, ``tone``).
+Not fixed yet: moving current from the second stage to the tail would close the bandwidth at the
+cost of slew.
+
+Time reversal in the co-simulated self-test
+--------------------------------------------
+
+With the transient step ceiling at one clock period, a self-test run started from integrators
+railed low stopped reporting "time reversal in Icarus Shim VPI": ngspice rejected a step after the
+sequencer in Icarus had already advanced past it, and d_cosim cannot go back. signoff voids a run
+with such an error. Fix: the selftest deck keeps a 1 us step ceiling, with which the run at tt
+completes without the error.

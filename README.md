@@ -1,0 +1,91 @@
+# Jorvaf
+
+Jorvaf is the band-limiting filter of a wearable's voice pickup, placed ahead of its 8 kS/s codec.
+It is an eighth-order 0.5 dB Chebyshev switched-capacitor low-pass in SKY130: flat to 3.4 kHz, at
+least 38 dB down at 4.7 kHz, clocked at 56 kHz from one 1.8 V supply, with a self-test that a
+production tester runs in under 15 ms. It is delivered as a hard block.
+
+The filter is four cascaded stray-insensitive two-integrator biquads with single-ended Miller OTAs
+referred to vcm. The highest-Q section (Q 11.5) uses partial positive feedback around its second
+integrator. A SystemVerilog sequencer runs the self-test through an input multiplexer and a
+StrongARM comparator.
+
+```
+            vtst  vcm                                                     vth
+              |    |                                                       |
+ vin ---[input_mux]---[biquad1]---[biquad2]---[biquad3]---[biquad_ppf]---+---> vout
+              ^        Q 1.61      Q 3.47      Q 0.68      Q 11.5        |
+              |                                                     [comparator]
+ test, rst_n  |  test_en, test_level             cmp_en, cmp_clr           | decision
+ ------>[sequencer]<--------------------------------------------------------+
+ clk ----+   +---> pass, done
+         |
+    [clock_gen] ---> p1 p1d p2 p2d and complements to every switch, p2 strobes the comparator
+    [bias] --------> vbp to every OTA
+```
+
+## Results
+
+Every figure below comes from `signoff sim` runs of the committed benches on the schematic
+(transistors with junction areas and estimated wire loads; nothing is drawn or extracted yet).
+The corner is given with each figure. Rows of the specification that are not built yet stand in
+`signoff/pending`, which `make check` prints.
+
+| row | limit | figure | corner | source and run |
+|---|---|---|---|---|
+| gain_1k75 (gain at 1.75 kHz less its design value) | within 0.6 dB | +0.021 dB | tt | schematic, `tone` |
+| | | +0.025 dB | slow_cold | schematic, `tone` |
+| | | +0.024 dB | fast_hot | schematic, `tone` |
+| stopband_tt (loss at 4.7 kHz) | at least 38 dB | 44.88 dB | tt | schematic, `stopband` |
+| supply_current | at most 40 uA | 25.7 uA | tt | schematic, `tone` |
+| thd_1k75 (stretch) | at most -50 dBc | -62.0 dBc | tt | schematic, `tone` |
+| phase_margin (worst of 8 OTAs, 2 phases) | at least 55 deg | 76.0 deg | tt | schematic, `loop` |
+| | | 83.6 deg | slow_cold | schematic, `loop` |
+| | | 73.3 deg | fast_hot | schematic, `loop` |
+| bias_startup (worst of both ramps) | at most 100 us | 5.1 us | tt | schematic, `startup` |
+| bias_startup_mismatch (5 samples) | at most 100 us | 5.4 us | tt | schematic, `startup` |
+| selftest_transistors | pass = 1 | 1 | tt | schematic, `selftest` with the sequencer RTL through d_cosim |
+| selftest_time | at most 15 ms | 7.49 ms (419 whole clock periods) | tt | schematic, `selftest` |
+
+The design values come from the synthesis (`design/report.txt`, rounded counts with 75 dB OTAs):
+-0.068 dB at 1.75 kHz, 0.534 dB of ripple, 44.92 dB of loss at 4.7 kHz and 81.9 dB at 7 kHz, with
+1321 capacitor units. Its kT/C estimate is 336 uV rms at fast_hot, 300 Hz to 3.4 kHz.
+
+## Use
+
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and the Icarus d_cosim
+interface, xschem, Icarus Verilog, Tcl 8.6 with tcllib, and `signoff`, the sign-off command of
+this machine (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | synthesis, leaf-cell netlists, the sequencer, then the whole filter at tt (tone and stopband) |
+| `make check` | the test command: checks the generated files against their generators, builds everything, runs the tcltests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make characterise` | the switch, phase generator and comparator under full load at each corner (`benches/characterise.toml`), outside sign-off |
+
+## Repository
+
+| folder | contents |
+|---|---|
+| design/ | synthesis script (`synth.tcl`), its specification file and its generated capacitor table, loads, report and design values |
+| cells/ | xschem leaf cells: ota, tgate, clock_gen, bias, comparator |
+| spice/ | sections, switch sets, input_mux, top level, generated capacitor banks |
+| rtl/ | self-test sequencer |
+| benches/ | ngspice decks and their Tcl measurement scripts |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | tcltest suites, test inputs (cases/), planted faults (faults/) |
+| doc/ | design review, design failures |
+
+## Run time
+
+CPU time of each bench at one corner, from signoff's logs (`run.log` of each run):
+
+| bench | CPU time |
+|---|---|
+| tone | 4.0 min |
+| stopband | 4.3 min |
+| selftest | see below |
+| loop | 11 s |
+| startup (with 5 mismatch samples) | 0.5 min |
+
