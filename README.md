@@ -26,30 +26,31 @@ StrongARM comparator.
 
 ## Results
 
-Every figure below comes from `signoff sim` runs of the committed benches on the schematic
-(transistors with junction areas and estimated wire loads; nothing is drawn or extracted yet).
-The corner is given with each figure. Rows of the specification that are not built yet stand in
-`signoff/pending`, which `make check` prints.
+Every figure below comes from one `signoff run signoff/jorvaf.toml`, made by `make check` in CI on a
+clean clone, on the schematic (transistors with junction areas and estimated wire loads; nothing is
+drawn or extracted yet). The verdict was SIGNOFF OPEN: every row that failed stands in
+`signoff/pending`, because its bench is not built yet. Each figure is the worst over the runs of its
+row, and the corner is the one where it occurred.
 
-| row | limit | figure | corner | source and run |
+| row | limit | figure | where | source, bench |
 |---|---|---|---|---|
-| gain_1k75 (gain at 1.75 kHz less its design value) | within 0.6 dB | +0.021 dB | tt | schematic, `tone` |
-| | | +0.025 dB | slow_cold | schematic, `tone` |
-| | | +0.024 dB | fast_hot | schematic, `tone` |
+| gain_1k75 (gain at 1.75 kHz less its design value) | within 0.6 dB | +0.021 / +0.025 / +0.024 dB | tt / slow_cold / fast_hot | schematic, `tone` |
 | stopband_tt (loss at 4.7 kHz) | at least 38 dB | 44.88 dB | tt | schematic, `stopband` |
 | supply_current | at most 40 uA | 25.7 uA | tt | schematic, `tone` |
 | thd_1k75 (stretch) | at most -50 dBc | -62.0 dBc | tt | schematic, `tone` |
-| phase_margin (worst of 8 OTAs, 2 phases) | at least 55 deg | 76.0 deg | tt | schematic, `loop` |
-| | | 83.6 deg | slow_cold | schematic, `loop` |
-| | | 73.3 deg | fast_hot | schematic, `loop` |
-| bias_startup (worst of both ramps) | at most 100 us | 5.1 us | tt | schematic, `startup` |
-| bias_startup_mismatch (5 samples) | at most 100 us | 5.4 us | tt | schematic, `startup` |
+| phase_margin (8 OTAs, both phases) | at least 55 deg | 76.0 / 83.6 / 73.3 deg | tt / slow_cold / fast_hot | schematic, `loop` |
+| bias_startup (1 us and 1 ms ramps) | at most 100 us | 5.10 / 5.18 / 5.03 us | tt / slow_cold / fast_hot | schematic, `startup` |
+| bias_startup_mismatch (5 samples) | at most 100 us | 5.41 us | tt, sample 2 | schematic, `startup` |
 | selftest_transistors | pass = 1 | 1 | tt | schematic, `selftest` with the sequencer RTL through d_cosim |
 | selftest_time | at most 15 ms | 7.49 ms (419 whole clock periods) | tt | schematic, `selftest` |
 
-The design values come from the synthesis (`design/report.txt`, rounded counts with 75 dB OTAs):
--0.068 dB at 1.75 kHz, 0.534 dB of ripple, 44.92 dB of loss at 4.7 kHz and 81.9 dB at 7 kHz, with
-1321 capacitor units. Its kT/C estimate is 336 uV rms at fast_hot, 300 Hz to 3.4 kHz.
+The rows on the model (attenuation, ripple, noise, the self-test on the model, agreement) and the
+sequencer's bench and flow are not measured yet. The planted fault `ota_cc_fifth` (the OTA's Miller
+capacitor at a fifth of its value) was caught by `phase_margin`.
+
+The design values come from the synthesis (`design/report.txt`, rounded counts with 75 dB OTAs, no
+simulation): -0.068 dB at 1.75 kHz, 0.534 dB of ripple, 44.92 dB of loss at 4.7 kHz and 81.9 dB at
+7 kHz, with 1321 capacitor units. Its kT/C estimate is 336 uV rms at fast_hot, 300 Hz to 3.4 kHz.
 
 ## Use
 
@@ -79,13 +80,18 @@ off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 ## Run time
 
-CPU time of each bench at one corner, from signoff's logs (`run.log` of each run):
+Each ngspice run is single-threaded, and signoff runs them side by side. The times below are the
+elapsed time of each run in the CI run above, from the creation and the last write of its
+`run.log`, which stands for its CPU time on a core of its own.
 
-| bench | CPU time |
-|---|---|
-| tone | 4.0 min |
-| stopband | 4.3 min |
-| selftest | see below |
-| loop | 11 s |
-| startup (with 5 mismatch samples) | 0.5 min |
+| bench | runs | time per run |
+|---|---|---|
+| tone | tt, slow_cold, fast_hot | 203, 210, 222 s |
+| stopband | tt | 225 s |
+| selftest | tt | 831 s |
+| loop | tt, slow_cold, fast_hot | 8 to 10 s |
+| startup | tt, slow_cold, fast_hot, 5 mismatch samples | about 2 s |
 
+The whole of CI (`.ci/run`, package installation included) took 906 s of wall time on 8 cores. The
+self-test sets its length, because its run keeps a 1 us step ceiling (see
+`doc/failures.rst`).
