@@ -115,6 +115,8 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
    * - S4
      - The search could ship a core whose spread or total is larger than the plain design's.
      - moderate
-     - The synthesis rejects any set of counts whose spread or total is not below the plain
-       design's.
-     - ``tests/synth.test``
+     - Open. The synthesis looks for a positive-feedback set below the plain core in both spread
+       and total, and reports when there is none. In the chosen budgets there is none (S 2.0:
+       158 units and a spread of 29.5, against 156 and 30.5), because the kT/C share sets the
+       core's counts. It keeps the smallest set and the item stands in ``signoff/pending``.
+     - ``design/report.txt``; ``tests/synth.test`` (S = 1 against the chosen S)

@@ -39,7 +39,8 @@ case S4 and it stays open in ``signoff/pending``.
 Plain switches do not conduct at mid-rail at slow_cold
 -------------------------------------------------------
 
-With minimum nfet_01v8 and pfet_01v8 devices, the switch resistance near vcm at slow_cold (ss,
+In runs of the switch alone on the schematic, with minimum nfet_01v8 and pfet_01v8 devices, the
+switch resistance near vcm at slow_cold (ss,
 1.62 V, 0 C) was 790 to 890 kohm, against about 50 kohm needed for a 100 ns time constant with
 2 pF. Widening the plain devices 18 times would have loaded the phase lines with 6.7 pF. Fix: the
 tgate uses nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (1.26/0.35), with at most 22.4 kohm over
@@ -48,13 +49,13 @@ tgate uses nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (1.26/0.35), with at most
 Short devices leaked in the phase generator
 --------------------------------------------
 
-At L = 0.15 um the phase generator drew 0.23 uA of static current at fast_hot. Fix: every short
+In a run of the phase generator alone on the schematic, at L = 0.15 um it drew 0.23 uA of static current at fast_hot. Fix: every short
 device is 0.18 um long, which leaves 6 nA.
 
 OTA bandwidth at slow_cold below the planned range
 ---------------------------------------------------
 
-Alone, with 5 pF of load, the OTA's unity-gain bandwidth is 369 kHz at slow_cold, under the planned
+In runs of the OTA alone on the schematic, with 5 pF of load, its unity-gain bandwidth is 369 kHz at slow_cold, under the planned
 0.4 MHz, and its current is 3.86 uA at fast_hot, over the planned 3.3 uA (3.14 uA at tt). No row
 reads either figure, and the filter's gain error at slow_cold is +0.025 dB (schematic, ``tone``).
 Not fixed yet: moving current from the second stage to the tail would close the bandwidth at the
