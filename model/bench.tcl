@@ -87,13 +87,6 @@ proc model::capacitor_figures {params} {
     dict create banks $banks radius $radius angle $angle design_radius $design_radius design_angle $design_angle
 }
 
-proc model::environment {name} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set; run this as a signoff command bench"
-    }
-    return $::env($name)
-}
-
 # MAIN
 
 proc model::bench {} {

@@ -11,6 +11,13 @@ proc model::fail {message} {
     return -code error -errorcode {JORVAF MODEL} $message
 }
 
+proc model::environment {name} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set; run this as a signoff command bench"
+    }
+    return $::env($name)
+}
+
 # ICARUS
 
 # Compiles the model with a testbench. Icarus says "sorry" and still exits 0 on what it
@@ -33,14 +40,18 @@ proc model::compile {output testbench {extra {}}} {
 # Runs a compiled bench in dir and returns its standard output
 proc model::simulate {vvp dir args} {
     set log [file join $dir [file rootname [file tail $vvp]].log]
-    if {[catch {exec vvp -n $vvp {*}$args >$log 2>@1} message]} {
-        fail "vvp failed on [file tail $vvp] (see $log): $message"
+    set status [catch {exec vvp -n $vvp {*}$args >$log 2>@1} message]
+    set text ""
+    if {[file readable $log]} {
+        set fd [open $log]
+        set text [read $fd]
+        close $fd
     }
-    set fd [open $log]
-    set text [read $fd]
-    close $fd
     if {[regexp -line {^.*(FATAL|ERROR|Error|error).*$} $text line]} {
         fail "vvp reported '[string trim $line]' (see $log)"
+    }
+    if {$status} {
+        fail "vvp failed on [file tail $vvp] (see $log): $message"
     }
     return $text
 }
@@ -59,7 +70,7 @@ proc model::write_levels {path levels} {
 proc model::read_samples {text count} {
     set vin {}
     set vout {}
-    set done -1
+    set done ""
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         switch -- [lindex $fields 0] {
