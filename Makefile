@@ -7,7 +7,7 @@ CORNERS := tt slow_cold fast_hot
 CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high
 JOBS := $(shell nproc)
 
-.PHONY: all synth synth-check netlists rtl loop-deck layout layout-png check tests signoff characterise noise crossings mismatch clean
+.PHONY: all synth synth-check netlists rtl loop-deck layout layout-png check tests signoff characterise noise crossings mismatch response yield clean
 
 all: synth netlists rtl
 	signoff sim signoff/jorvaf.toml tone --corner tt
@@ -101,6 +101,18 @@ mismatch: netlists rtl
 # output noise estimate from OTA .noise and kT/C, outside sign-off
 noise: netlists
 	for corner in $(CORNERS); do signoff sim benches/characterise.toml noise --corner $$corner --out build/noise_$$corner || exit 1; done
+
+# MODEL RECORDS
+# the model's response from DC to 28 kHz at each corner, outside sign-off
+response: netlists rtl layout
+	signoff sim signoff/jorvaf.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/records/response
+	for corner in $(CORNERS); do \
+	    cp build/records/response/spec/model/$$corner/response.csv build/records/response_$$corner.csv || exit 1; \
+	done
+
+# the self-test on the model over 100 fixed-seed mismatch samples at tt, outside sign-off
+yield: netlists rtl layout
+	signoff sim benches/yield.toml yield --corner tt --samples 100 -j 2 --out build/records/yield
 
 clean:
 	rm -rf build
