@@ -1,11 +1,12 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
-source [file join $model::root benches measure.tcl]
+source [file join $model::root model characterise.tcl]
 
 namespace eval model {
     variable tone_deck benches/tone.sp
     variable vin_limit 1e-3
+    variable window_length 64
 }
 
 # DECK
@@ -62,22 +63,6 @@ proc model::tone_deck {header netlist} {
     variable tone_deck
     set lines [expand [file join $root $tone_deck] [subcircuits $netlist]]
     join [concat [lrange $lines 0 0] [list ".include $header" ".include $netlist"] [lrange $lines 1 end]] \n
-}
-
-proc model::run_ngspice {deck dir} {
-    set log [file join $dir [file rootname [file tail $deck]].log]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $deck >$log 2>@1} message]
-    cd $here
-    if {$status} { fail "ngspice failed on $deck (see $log): $message" }
-    set fd [open $log]
-    set text [read $fd]
-    close $fd
-    if {[regexp -line {^.*\m(Error|error):.*$} $text line]} {
-        fail "ngspice reported '[string trim $line]' (see $log)"
-    }
-    return $text
 }
 
 # STIMULUS
@@ -154,8 +139,8 @@ proc model::window_cycles {times} {
     return $cycles
 }
 
-proc model::gain_db {vin vout} {
-    set f [expr {2.0 / [llength $vin]}]
+# Gain at f cycles a sample by the DFT of benches/measure.tcl
+proc model::gain_db {vin vout f} {
     measure::db [expr {[measure::magnitude [measure::tone $vout $f]] / [measure::magnitude [measure::tone $vin $f]]}]
 }
 
@@ -166,6 +151,7 @@ proc model::agree {} {
     variable tone_deck
     variable fs
     variable vin_limit
+    variable window_length
     set dir [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -173,24 +159,22 @@ proc model::agree {} {
 
     # TRANSISTORS
     set start [clock milliseconds]
-    set deck [file join $dir tone.sp]
-    set fd [open $deck w]
-    puts $fd [tone_deck $header $netlist]
-    close $fd
+    characterise::spiceinit $dir
     file delete -force [file join $dir tone.data]
-    run_ngspice $deck $dir
+    characterise::ngspice $dir tone [tone_deck $header $netlist]
     set table [measure::read_table [file join $dir tone.data]]
     set times [measure::column $table [lindex [dict get $table names] 0]]
     set vin_deck [measure::column $table v(vin)]
     set vout_deck [measure::column $table v(vout)]
-    if {[llength $vin_deck] != 64} { fail "the tone deck wrote [llength $vin_deck] samples, not 64" }
+    if {[llength $vin_deck] != $window_length} {
+        fail "the tone deck wrote [llength $vin_deck] samples, not $window_length"
+    }
     set cycles [window_cycles $times]
     puts [format "agree: tone deck in %.1f s, cycles %d to %d" \
         [expr {([clock milliseconds] - $start) / 1e3}] [lindex $cycles 0] [lindex $cycles end]]
 
     # MODEL
     set start [clock milliseconds]
-    source [file join $root model characterise.tcl]
     characterise::run $dir
     set params [file join $dir model.params]
     set vcm [dict get [read_params $params] vcm]
@@ -213,8 +197,9 @@ proc model::agree {} {
     # COMPARISON
     set difference 0.0
     foreach a $vin_model b $vin_deck { set difference [expr {max($difference, abs($a - $b))}] }
-    set gain_model [gain_db $vin_model $vout_model]
-    set gain_deck [gain_db $vin_deck $vout_deck]
+    set f [expr {[dict get $shape ftone] / $fs}]
+    set gain_model [gain_db $vin_model $vout_model $f]
+    set gain_deck [gain_db $vin_deck $vout_deck $f]
     puts [format "gain_model_db = %.4f" $gain_model]
     puts [format "gain_transistors_db = %.4f" $gain_deck]
     puts [format "vin_difference_mv = %.4f" [expr {1e3 * $difference}]]

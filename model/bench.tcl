@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
-source [file join $model::root benches noise.tcl]
+source [file join $model::root model characterise.tcl]
 
 namespace eval model {
     variable impulse_height 0.1
@@ -59,19 +59,6 @@ proc model::sequencer_min_a {} {
     return $count
 }
 
-# NOISE
-# benches/noise.tcl works in its own folder, with the run's environment otherwise.
-proc model::measure_noise {dir} {
-    set folder [file join $dir noise]
-    file mkdir $folder
-    set saved $::env(SIGNOFF_DIR)
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {noise::run} result options]
-    set ::env(SIGNOFF_DIR) $saved
-    if {$status} { return -options $options $result }
-    return $result
-}
-
 # CAPACITORS
 proc model::capacitor_figures {params} {
     variable root
@@ -96,16 +83,17 @@ proc model::bench {} {
     environment SIGNOFF_NETLIST
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
 
-    source [file join $root model characterise.tcl]
     set start [clock milliseconds]
-    characterise::run $dir
+    set fit [dict get [characterise::run $dir] fit]
     set params [file join $dir model.params]
     set values [read_params $params]
     puts [format "model: characterised in %.1f s, parameters in %s" \
         [expr {([clock milliseconds] - $start) / 1e3}] $params]
+    puts [format "model: core fit residual %.3f mV (v1) and %.3f mV (out)" \
+        [expr {1e3 * [dict get $fit residual_v1]}] [expr {1e3 * [dict get $fit residual_out]}]]
 
     set start [clock milliseconds]
-    set noise [measure_noise $dir]
+    set noise [characterise::noise $dir]
     puts [format "model: noise estimate in %.1f s" [expr {([clock milliseconds] - $start) / 1e3}]]
 
     set start [clock milliseconds]
@@ -122,10 +110,10 @@ proc model::bench {} {
     puts [format "gain_1k75_db = %.4f" $gain_1k75_db]
 
     # NOISE
-    puts [format "noise: an estimate from %g to %g Hz from OTA .noise and the kT/C of every switched capacitor, because ngspice has no periodic noise analysis" {*}[dict get $noise band]]
-    puts [format "noise_ktc_uvrms = %.1f" [dict get $noise ktc_uv]]
-    puts [format "noise_ota_uvrms = %.1f" [dict get $noise ota_uv]]
-    puts [format "noise_uvrms = %.1f" [dict get $noise total_uv]]
+    puts "noise: an estimate from 300 Hz to 3.4 kHz from OTA .noise and the kT/C of every switched capacitor (benches/noise.tcl), because ngspice has no periodic noise analysis"
+    foreach name {noise_ktc_uvrms noise_ota_uvrms noise_uvrms} {
+        puts [format "%s = %.1f" $name [dict get $noise $name]]
+    }
 
     # SELF-TEST
     puts [format "selftest_pass = %d" [dict get $selftest pass]]
