@@ -7,7 +7,7 @@ CORNERS := tt slow_cold fast_hot
 CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high
 JOBS := $(shell nproc)
 
-.PHONY: all synth synth-check netlists rtl loop-deck layout layout-png check tests signoff characterise noise crossings mismatch response yield clean
+.PHONY: all synth banks synth-check netlists rtl loop-deck layout layout-png check tests signoff characterise noise crossings mismatch response yield clean
 
 all: synth netlists rtl
 	signoff sim signoff/jorvaf.toml tone --corner tt
@@ -17,6 +17,10 @@ all: synth netlists rtl
 # writes the capacitor table, loads, report, design values and the banks
 synth:
 	tclsh design/synth.tcl
+
+# the banks from the capacitor table as it stands, without a new synthesis
+banks:
+	tclsh design/banks.tcl design/captable.csv spice/banks.spice
 
 # the committed outputs must be what the committed script makes of the committed specification
 synth-check: synth loop-deck
