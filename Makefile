@@ -7,7 +7,7 @@ CORNERS := tt slow_cold fast_hot
 CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high
 JOBS := $(shell nproc)
 
-.PHONY: all synth banks synth-check netlists rtl loop-deck layout layout-png check tests signoff characterise noise crossings mismatch response yield clean
+.PHONY: all synth banks synth-check netlists rtl loop-deck layout layout-png check tests signoff characterise noise crossings mismatch response yield edge clean
 
 all: synth netlists rtl
 	signoff sim signoff/jorvaf.toml tone --corner tt
@@ -116,7 +116,11 @@ response: netlists rtl layout
 
 # the self-test on the model over 100 fixed-seed mismatch samples at tt, outside sign-off
 yield: netlists rtl layout
-	signoff sim benches/yield.toml yield --corner tt --samples 100 -j 2 --out build/records/yield
+	signoff sim benches/records.toml yield --corner tt --samples 100 -j 2 --out build/records/yield
+
+# the model and the transistors at fs/17, near the passband's last peak, outside sign-off
+edge: netlists rtl layout
+	signoff sim benches/records.toml edge --corner tt --out build/records/edge
 
 clean:
 	rm -rf build
