@@ -109,7 +109,7 @@ noise: netlists
 # MODEL RECORDS
 # the model's response from DC to 28 kHz at each corner, outside sign-off
 response: netlists rtl layout
-	signoff sim signoff/jorvaf.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/records/response
+	signoff sim signoff/jorvaf.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/records/response
 	for corner in $(CORNERS); do \
 	    cp build/records/response/spec/model/$$corner/response.csv build/records/response_$$corner.csv || exit 1; \
 	done

@@ -13,19 +13,13 @@ module biquad_ppf (
 
     localparam real SWING = 0.2;        // OTA output headroom to either rail (V)
 
-    real v1, v2;                        // outputs about vcm, held from the last p1
-    real x_last;                        // input at the end of the last p1
-    real v1_now, v2_now;                // outputs during p1
+    real v1 = 0.0;                      // outputs about vcm, held from the last p1
+    real v2 = 0.0;
+    real x_last = 0.0;                  // input at the end of the last p1
+    real v1_now = 0.0;                  // outputs during p1
+    real v2_now = 0.0;
     logic clk_last = 1'b0;
     logic p1 = 1'b0;
-
-    initial begin
-        v1 = 0.0;
-        v2 = 0.0;
-        x_last = 0.0;
-        v1_now = 0.0;
-        v2_now = 0.0;
-    end
 
     function automatic real clamp(input real v);
         real low, high;
