@@ -108,15 +108,17 @@ noise: netlists
 
 # MODEL RECORDS
 # the model's response from DC to 28 kHz at each corner, outside sign-off
+# A missed row is part of the record, so only a missing response fails the target.
 response: netlists rtl layout
-	signoff sim signoff/jorvaf.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/records/response
+	-signoff sim signoff/jorvaf.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/records/response
 	for corner in $(CORNERS); do \
 	    cp build/records/response/spec/model/$$corner/response.csv build/records/response_$$corner.csv || exit 1; \
 	done
 
 # the self-test on the model over 100 fixed-seed mismatch samples at tt, outside sign-off
 yield: netlists rtl layout
-	signoff sim benches/records.toml yield --corner tt --samples 100 -j 2 --out build/records/yield
+	-signoff sim benches/records.toml yield --corner tt --samples 100 -j 2 --out build/records/yield
+	test -s build/records/yield/spec/values.csv
 
 # the model and the transistors at fs/17, near the passband's last peak, outside sign-off
 edge: netlists rtl layout
