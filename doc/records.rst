@@ -185,3 +185,62 @@ silent in transient, so this is an estimate.
 
 The total misses the specification's 400 uV. The attempts to lower it and the reason are in the
 design failures.
+
+Model response
+--------------
+
+``make response`` runs the model bench at each corner without mismatch. Each run characterises
+the blocks at its corner (the plain sections' banks and OTAs on the schematic, the core fitted
+from a transient of its extracted netlist) and takes the model's response from its impulse
+response, with the zero-input run subtracted. The responses are kept in
+``build/records/response_CORNER.csv`` from DC to 28 kHz in 10 Hz steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Gain at DC
+     - -0.566 dB
+     - -0.569 dB
+     - -0.554 dB
+   * - Gain at 1.75 kHz
+     - -0.101 dB
+     - -0.100 dB
+     - -0.088 dB
+   * - Highest passband gain (3330 Hz)
+     - +0.197 dB
+     - +0.062 dB
+     - +0.309 dB
+   * - Passband ripple, DC to 3.4 kHz
+     - 0.763 dB
+     - 0.639 dB
+     - 0.863 dB
+   * - Loss at 4.7 kHz
+     - 44.99 dB
+     - 44.97 dB
+     - 45.01 dB
+   * - Loss at 7 kHz
+     - 81.9 dB
+     - 81.8 dB
+     - 81.9 dB
+   * - Fitted core pole radius (design 0.98389)
+     - 0.98408
+     - 0.98370
+     - 0.98426
+
+The loss above 4.7 kHz never falls below its value at 4.7 kHz. The ripple misses the
+specification's 0.7 dB at tt and fast_hot. The design gives 0.528 dB. At tt the response near
+3.3 kHz stands 0.23 dB above the design, and the fitted core accounts for 0.21 dB of the 0.24 dB
+rise in ripple, the plain sections with their measured banks and OTAs for the rest.
+The MIM units of the extracted core carry a plate-to-plate parasitic of 2.7 fF each, the same on
+every capacitor, so it leaves the ratios alone. The cause of the raised pole radius is not found
+yet.
+
+Model against the transistors near the band edge
+------------------------------------------------
+
+``make edge`` runs the agreement bench with the tone at fs/17 (3294 Hz) and a window of 68
+samples (four periods), near the passband's last peak, where the core's Q shows.

@@ -61,11 +61,18 @@ and covers 76,155 um2, with 5,401 fF of extracted wiring capacitance. Its pictur
 capacitor at a fifth) by `phase_margin`, and `ppf_triple_mirror` (a group of core units wired to
 the wrong capacitor in the layout script) by LVS.
 
-The rows on the model (attenuation, ripple, noise, the self-test on the model, agreement) and the
-sequencer's bench and flow are not measured yet. The output noise estimate (`make noise`,
-schematic) is 859, 830 and 905 uV rms at tt, slow_cold and fast_hot against the 400 uV limit, set
-by the OTAs and not by kT/C (`doc/failures.rst`, `doc/records.rst`). The crossings, the mismatch
-samples of the whole filter and the phase generator's timing are recorded in `doc/records.rst`.
+The rows on the model come from `signoff sim signoff/jorvaf.toml model` and `... agree` runs on
+this branch, not from the CI run above. The model's plain sections take their banks and OTAs from
+schematic simulations at the run's corner, and its core is fitted to a transient of the extracted
+core. Its loss at 4.7 kHz is 44.99, 44.97 and 45.01 dB at tt, slow_cold and fast_hot. Its passband
+ripple is 0.763, 0.639 and 0.863 dB, which misses the 0.7 dB limit at tt and fast_hot because the
+drawn core peaks higher than designed (`doc/records.rst`, `signoff/pending`). The output noise
+estimate is 859, 830 and 905 uV rms against the 400 uV limit, set by the OTAs and not by kT/C
+(`doc/failures.rst`). The self-test on the model passes at every corner and in the five mismatch
+samples, and at tt the model's gain at 1.75 kHz lies 0.0012 dB below that of the transistors
+(-0.1006 against -0.0994 dB). The sequencer's bench and flow are not measured yet. The
+crossings, the mismatch samples of the whole filter, the phase generator's timing and the
+model's records are in `doc/records.rst`.
 
 The design values come from the synthesis (`design/report.txt`, rounded counts with 75 dB OTAs, no
 simulation): -0.132 dB at 1.75 kHz, 0.528 dB of ripple, 45.03 dB of loss at 4.7 kHz and 82.0 dB at
