@@ -236,8 +236,11 @@ specification's 0.7 dB at tt and fast_hot. The design gives 0.528 dB. At tt the 
 3.3 kHz stands 0.23 dB above the design, and the fitted core accounts for 0.21 dB of the 0.24 dB
 rise in ripple, the plain sections with their measured banks and OTAs for the rest.
 The MIM units of the extracted core carry a plate-to-plate parasitic of 2.7 fF each, the same on
-every capacitor, so it leaves the ratios alone. The cause of the raised pole radius is not found
-yet.
+every capacitor, so it leaves the ratios alone. The likely cause is wiring coupling between the
+two integrators. The extracted core couples v1 to x2 by 2.16 fF and out to x1 by 2.11 fF, which
+act as unswitched capacitors across the loop. Added to the core's charge equations with the tt
+OTA gain, the v1 to x2 coupling alone moves the pole radius from 0.98397 to 0.98411, which is
+about the fitted 0.98408. This was computed from the equations, and no layout change was tried.
 
 Model against the transistors near the band edge
 ------------------------------------------------
