@@ -14,6 +14,10 @@ namespace eval characterise {
     variable core_skip 6
     variable core_amplitude 0.15
     variable core_rise 20e-9
+    # Each level moves 300 ns after the rising clk edge, once p2d has opened, as the output of
+    # biquad3 moves only in p1. The drawn input runs beside the bottom plates of A and Cs, so a
+    # level that moves while A still samples v1 reads K2 up to a third low.
+    variable core_delay 300e-9
 
     # FIT BOUNDS
     # The core alone shows about -70 dBc of distortion at this level, so a linear fit leaves
@@ -333,6 +337,7 @@ proc characterise::levels {seed count amplitude} {
 proc characterise::core_deck {header netlist vcm levels data} {
     variable root
     variable core_rise
+    variable core_delay
     set count [llength $levels]
     set out [list "Jorvaf characterisation: extracted core under pseudo-random input levels"]
     lappend out ".include $header" ".include $netlist" ".include [file join $root spice test_comparator.spice]"
@@ -350,7 +355,7 @@ proc characterise::core_deck {header netlist vcm levels data} {
     set points [list 0 [format %.6f [expr {$vcm + [lindex $levels 0]}]]]
     set period [expr {1.0 / 56e3}]
     for {set n 1} {$n < $count} {incr n} {
-        set edge [expr {$n * $period}]
+        set edge [expr {$n * $period + $core_delay}]
         lappend points [format %.9e $edge] [format %.6f [expr {$vcm + [lindex $levels [expr {$n - 1}]]}]]
         lappend points [format %.9e [expr {$edge + $core_rise}]] [format %.6f [expr {$vcm + [lindex $levels $n]}]]
     }
@@ -370,9 +375,11 @@ proc characterise::core_deck {header netlist vcm levels data} {
     lappend out "* SECTION"
     lappend out "xdut vin vout vcm p1 p1b p1d p1db p2 p2b p2d p2db vbp vdd 0 biquad_ppf"
     lappend out ".ic v(xdut.x1)={vdd/2} v(xdut.v1)={vdd/2} v(xdut.x2)={vdd/2} v(vout)={vdd/2} v(vin)={vdd/2}" ""
-    lappend out ".save v(vin) v(xdut.v1) v(vout)"
+    lappend out ".save v(vin) v(xdut.v1) v(vout) v(p2d)"
     lappend out ".tran {period} {tlast} {tfirst}" ""
-    lappend out ".control" "run" "linearize v(vin) v(xdut.v1) v(vout)"
+    lappend out ".control" "run"
+    lappend out "meas tran p2d_fall when v(p2d)=$vcm fall=2" "print p2d_fall"
+    lappend out "linearize v(vin) v(xdut.v1) v(vout)"
     lappend out "set wr_singlescale" "set wr_vecnames" "wrdata $data v(vin) v(xdut.v1) v(vout)"
     lappend out ".endc" ".end"
     return "[join $out \n]\n"
@@ -555,6 +562,7 @@ proc characterise::check_core {fit ideal} {
 }
 
 proc characterise::core {dir header netlist vdd} {
+    variable core_delay
     variable core_seed
     variable core_cycles
     variable core_skip
@@ -563,7 +571,13 @@ proc characterise::core {dir header netlist vdd} {
     set data [file join $dir core.data]
     file delete $data
     set levels [levels $core_seed $core_cycles $core_amplitude]
-    ngspice $dir core [core_deck $header $netlist $vcm $levels $data]
+    set log [ngspice $dir core [core_deck $header $netlist $vcm $levels $data]]
+    set p2d_fall [dict get [echoed $log [file join $dir core.log] p2d_fall] p2d_fall]
+    set p2d_delay [expr {fmod($p2d_fall, 1.0 / 56e3)}]
+    if {$p2d_delay <= 0 || $p2d_delay >= $core_delay} {
+        fail [format "p2d opens %.0f ns after the clk edge, not before the input moves at %.0f ns" \
+            [expr {1e9 * $p2d_delay}] [expr {1e9 * $core_delay}]]
+    }
     set fit [fit_core [core_samples $data $vcm $core_cycles] $core_skip]
     set ideal [ideal_core]
     lassign [check_core $fit $ideal] radius angle
@@ -593,7 +607,9 @@ proc characterise::comparator {dir header netlist} {
     if {[llength $trips] != 2 || ![is_number [lindex $trips 0]] || ![is_number [lindex $trips 1]]} {
         fail "benches/comparator.tcl printed '$output', not a rising and a falling trip point"
     }
-    expr {([lindex $trips 0] + [lindex $trips 1]) / 2000.0}
+    set trip [expr {([lindex $trips 0] + [lindex $trips 1]) / 2000.0}]
+    if {abs($trip) > 0.025} { fail "the comparator trips $trip V from vth, outside the bench's ramp" }
+    return $trip
 }
 
 # NOISE
@@ -626,20 +642,21 @@ proc characterise::noise {dir} {
 
 # RANGES
 
-proc characterise::check_ranges {params} {
+# Every unit of the plain sections' banks, at any corner and sample, lies between the kit's cap
+# low and cap high values, and the units of one run agree within 3%
+proc characterise::check_banks {values} {
+    variable root
     variable banks
-    set unit_low 40e-15
-    set unit_high 70e-15
-    set sections [synth::read_captable [file join $characterise::root design captable.csv]]
-    set index 0
+    set sections [synth::read_captable [file join $root design captable.csv]]
     set per_unit {}
+    set index 0
     foreach section [lrange $sections 0 2] {
         incr index
         foreach bank $banks {
             set units [dict get $section caps [string toupper $bank]]
-            set value [dict get $params s${index}_$bank]
+            set value [dict get $values s${index}_$bank]
             set unit [expr {$value / $units}]
-            if {$unit < $unit_low || $unit > $unit_high} {
+            if {$unit < 40e-15 || $unit > 70e-15} {
                 fail [format "s%d_%s is %.4g F for %d units, %.2f fF a unit" $index $bank $value $units [expr {1e15 * $unit}]]
             }
             lappend per_unit $unit
@@ -648,21 +665,21 @@ proc characterise::check_ranges {params} {
     set sorted [lsort -real $per_unit]
     set median [lindex $sorted [expr {[llength $sorted] / 2}]]
     if {[lindex $sorted end] > 1.03 * $median || [lindex $sorted 0] < 0.97 * $median} {
-        fail "bank capacitance a unit spreads from [lindex $sorted 0] to [lindex $sorted end] F"
+        fail [format "bank units spread from %.2f to %.2f fF" [expr {1e15 * [lindex $sorted 0]}] [expr {1e15 * [lindex $sorted end]}]]
     }
+}
+
+proc characterise::check_otas {values} {
     foreach index {1 2 3} {
         foreach ota {1 2} {
             set name s${index}_ota$ota
-            set gain [dict get $params ${name}_gain]
-            set offset [dict get $params ${name}_offset]
-            set ugf [dict get $params ${name}_ugf]
+            set gain [dict get $values ${name}_gain]
+            set offset [dict get $values ${name}_offset]
+            set ugf [dict get $values ${name}_ugf]
             if {$gain < 1e3 || $gain > 1e6} { fail "${name}_gain is $gain V/V" }
             if {abs($offset) > 0.02} { fail "${name}_offset is $offset V" }
             if {$ugf < 1e5 || $ugf > 1e9} { fail "${name}_ugf is $ugf Hz" }
         }
-    }
-    if {abs([dict get $params comparator_trip]) > 0.025} {
-        fail "comparator_trip is [dict get $params comparator_trip] V"
     }
 }
 
@@ -688,11 +705,15 @@ proc characterise::run {dir} {
     set times [dict create]
 
     set start [clock milliseconds]
-    set params [dict merge $params [banks $dir $header]]
+    set values [banks $dir $header]
+    check_banks $values
+    set params [dict merge $params $values]
     dict set times banks [expr {([clock milliseconds] - $start) / 1000.0}]
 
     set start [clock milliseconds]
-    set params [dict merge $params [otas $dir $header $netlist]]
+    set values [otas $dir $header $netlist]
+    check_otas $values
+    set params [dict merge $params $values]
     dict set times otas [expr {([clock milliseconds] - $start) / 1000.0}]
 
     set start [clock milliseconds]
@@ -703,8 +724,6 @@ proc characterise::run {dir} {
     set start [clock milliseconds]
     dict set params comparator_trip [comparator $dir $header $netlist]
     dict set times comparator [expr {([clock milliseconds] - $start) / 1000.0}]
-
-    check_ranges $params
     set path [file join $dir model.params]
     write_params $path $params
     set params [read_params $path]

@@ -7,6 +7,16 @@ if {[catch {characterise::run $env(SIGNOFF_DIR)} result]} {
 dict for {name value} [dict get $result params] {
     puts "$name = $value"
 }
+
+set start [clock milliseconds]
+if {[catch {characterise::noise $env(SIGNOFF_DIR)} noise]} {
+    puts stderr $noise
+    exit 1
+}
+dict set result times noise [expr {([clock milliseconds] - $start) / 1000.0}]
+dict for {name value} $noise {
+    puts "$name = $value"
+}
 set fit [dict get $result fit]
 lassign [dict get $fit pole] radius angle
 lassign [dict get $fit ideal pole] ideal_radius ideal_angle

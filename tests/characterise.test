@@ -174,6 +174,49 @@ foreach {name file message} {
     } -returnCodes error -match glob -result $message
 }
 
+# RANGES
+
+set good [characterise::read_params [file join $cases params_good.txt]]
+
+test characterise-banks-1 {banks of a good run pass} -body {
+    characterise::check_banks $good
+} -result {}
+
+test characterise-banks-2 {a bank at twice its units fails} -body {
+    characterise::check_banks [dict replace $good s2_e [expr {2 * [dict get $good s2_e]}]]
+} -returnCodes error -match glob -result {*s2_e is * for 32 units*}
+
+# The odd bank is placed first and last in the table, so the spread is found in either place
+test characterise-banks-3 {one bank 5% high fails, first or last} -body {
+    set out {}
+    foreach name {s1_d s3_k2} {
+        set changed [dict replace $good $name [expr {1.05 * [dict get $good $name]}]]
+        lappend out [catch {characterise::check_banks $changed} message] [string match {*spread from 53.05 to 55.70 fF} $message]
+    }
+    set out
+} -result {1 1 1 1}
+
+test characterise-banks-4 {one bank 5% low fails, first or last} -body {
+    set out {}
+    foreach name {s1_d s3_k2} {
+        set changed [dict replace $good $name [expr {0.95 * [dict get $good $name]}]]
+        lappend out [catch {characterise::check_banks $changed} message] [string match {*spread from 50.39 to 53.05 fF} $message]
+    }
+    set out
+} -result {1 1 1 1}
+
+test characterise-otas-1 {OTAs of a good run pass} -body {
+    characterise::check_otas $good
+} -result {}
+
+test characterise-otas-2 {an offset of 30 mV fails} -body {
+    characterise::check_otas [dict replace $good s3_ota2_offset -0.03]
+} -returnCodes error -match glob -result {*s3_ota2_offset is -0.03 V}
+
+test characterise-otas-3 {a gain in dB in place of V/V fails} -body {
+    characterise::check_otas [dict replace $good s1_ota1_gain 85.2]
+} -returnCodes error -match glob -result {*s1_ota1_gain is 85.2 V/V}
+
 # SIMULATION OUTPUT
 
 test characterise-log-1 {printed values of a good log} -body {
