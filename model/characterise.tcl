@@ -20,8 +20,11 @@ namespace eval characterise {
     variable core_delay 300e-9
 
     # FIT BOUNDS
-    # The core alone shows about -70 dBc of distortion at this level, so a linear fit leaves
-    # well under 1% of the signal. A larger residual means a broken run or a wrong probe.
+    # The whole filter shows -73 dBc of distortion at 0.8 Vpp, so a linear fit of a working core
+    # leaves far less than 1% of the signal. A larger residual means a broken run or a wrong probe.
+    # 1 - r is 0.016, so a radius 1e-3 off moves Q by 6%, several times what finite gain and
+    # unit mismatch can do. A 25% bound on each coefficient catches a swapped sign or a factor
+    # of 2 while leaving room for the two-unit K2.
     variable residual_limit 0.01
     variable radius_limit 1e-3
     variable angle_limit 0.01
@@ -215,7 +218,6 @@ proc characterise::bank_deck {header} {
 }
 
 proc characterise::banks {dir header} {
-    variable sections
     variable banks
     set expected {}
     foreach index {1 2 3} {
@@ -288,7 +290,8 @@ proc characterise::ota_deck {header netlist loads} {
     }
 
     # The 10 Gohm closes each OTA as a follower at DC, so the operating point puts every output
-    # at vcm plus its own offset. Each instance is driven alone in its own AC run.
+    # at vcm plus its own offset, where an integrator's summing node settles. Each instance is
+    # driven alone in its own AC run.
     lappend out ".control" "op"
     foreach name [dict keys $loads] {
         lappend out "let ${name}_offset = v(out_$name) - v(inp_$name)" "print ${name}_offset"
@@ -332,8 +335,8 @@ proc characterise::levels {seed count amplitude} {
     return $out
 }
 
-# The extracted core as benches/section.sp runs it, driven by a new level at every rising clk
-# edge through an OTA follower. One sample a cycle is kept, at the end of p1.
+# The extracted core as benches/section.sp runs it, driven through an OTA follower by a new
+# level early in every p1. One sample a cycle is kept, at the end of p1.
 proc characterise::core_deck {header netlist vcm levels data} {
     variable root
     variable core_rise
