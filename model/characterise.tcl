@@ -388,6 +388,20 @@ proc characterise::core_deck {header netlist vcm levels data} {
     return "[join $out \n]\n"
 }
 
+# Magic names its wiring capacitors Cw, so a core with them is the extracted one
+proc characterise::core_source {netlist} {
+    if {![file readable $netlist]} { fail "cannot read '$netlist'" }
+    set fd [open $netlist]
+    set text [read $fd]
+    close $fd
+    if {![regexp -line -indices {^\.subckt biquad_ppf\s} $text start]} {
+        fail "$netlist holds no biquad_ppf"
+    }
+    set body [string range $text [lindex $start 0] end]
+    set body [string range $body 0 [string first "\n.ends" $body]]
+    expr {[regexp -line {^Cw[0-9]+\s} $body] ? "extracted" : "schematic"}
+}
+
 # Samples about vcm, one a cycle, as three lists {x v1 v2}
 proc characterise::core_samples {path vcm count} {
     set table [measure::read_table $path]
@@ -586,6 +600,7 @@ proc characterise::core {dir header netlist vdd} {
     lassign [check_core $fit $ideal] radius angle
     dict set fit pole [list $radius $angle]
     dict set fit ideal $ideal
+    dict set fit source [core_source $netlist]
     return $fit
 }
 
@@ -731,4 +746,24 @@ proc characterise::run {dir} {
     write_params $path $params
     set params [read_params $path]
     dict create params $params fit $fit times $times path $path
+}
+
+# Lines for a run log: the core's source, fit and poles against the design, and each part's time
+proc characterise::summary {result} {
+    set fit [dict get $result fit]
+    lassign [dict get $fit pole] radius angle
+    lassign [dict get $fit ideal pole] ideal_radius ideal_angle
+    set lines [list "characterise: core from the [dict get $fit source] netlist"]
+    lappend lines [format "characterise: core fit residual %.3f mV (v1) and %.3f mV (out), signal %.1f mV and %.1f mV rms" \
+        [expr {1e3 * [dict get $fit residual_v1]}] [expr {1e3 * [dict get $fit residual_out]}] \
+        [expr {1e3 * [dict get $fit rms_v1]}] [expr {1e3 * [dict get $fit rms_out]}]]
+    lappend lines [format "characterise: core pole radius %.6f (design %.6f), angle %.6f rad (design %.6f)" \
+        $radius $ideal_radius $angle $ideal_angle]
+    dict for {name value} [dict get $fit ideal coefficients] {
+        lappend lines [format "characterise: %-12s fitted %.6g, design %.6g" $name [dict get $fit coefficients $name] $value]
+    }
+    dict for {part seconds} [dict get $result times] {
+        lappend lines [format "characterise: %s took %.1f s" $part $seconds]
+    }
+    return $lines
 }

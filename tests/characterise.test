@@ -127,6 +127,27 @@ test characterise-check-4 {a large residual fails the check} -body {
         residual_v1 1e-5 residual_out 1e-3 rms_v1 0.05 rms_out 0.05] $ideal
 } -returnCodes error -match glob -result {*out equation is 2.00% of its signal*}
 
+test characterise-source-1 {a core with Magic's wiring capacitors is the extracted one} -body {
+    characterise::core_source [file join $cases core_extracted.spice]
+} -result extracted
+
+# Estimated wire loads, named cw_ by hand, must not count
+test characterise-source-2 {a core without them is the schematic} -body {
+    characterise::core_source [file join $cases core_schematic.spice]
+} -result schematic
+
+test characterise-source-3 {a netlist without the core fails} -body {
+    characterise::core_source [file join $cases ngspice_banks.log]
+} -returnCodes error -match glob -result {*holds no biquad_ppf}
+
+test characterise-summary-1 {summary lines of a run} -body {
+    set ideal [characterise::ideal_core]
+    set fit [dict create coefficients [dict merge [dict get $ideal coefficients] {s4_v1_bias 0 s4_out_bias 0}] \
+        residual_v1 1e-4 residual_out 5e-5 rms_v1 0.054 rms_out 0.042 pole {0.984 0.3828} ideal $ideal source extracted]
+    set lines [characterise::summary [dict create fit $fit times {core 45.6}]]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines end]
+} -result {10 {characterise: core from the extracted netlist} {characterise: core fit residual 0.100 mV (v1) and 0.050 mV (out), signal 54.0 mV and 42.0 mV rms} {characterise: core took 45.6 s}}
+
 # PARAMETER FILE
 
 test characterise-params-1 {a complete file is read} -body {
