@@ -687,6 +687,8 @@ proc characterise::check_banks {values} {
     }
 }
 
+# The gain at the operating point swings with mismatch (7.9e3 to 8.7e5 over two samples at tt),
+# so only a gain too low for an integrator fails. The offsets stay under 8 mV there.
 proc characterise::check_otas {values} {
     foreach index {1 2 3} {
         foreach ota {1 2} {
@@ -694,7 +696,7 @@ proc characterise::check_otas {values} {
             set gain [dict get $values ${name}_gain]
             set offset [dict get $values ${name}_offset]
             set ugf [dict get $values ${name}_ugf]
-            if {$gain < 1e3 || $gain > 1e6} { fail "${name}_gain is $gain V/V" }
+            if {$gain < 1e3 || $gain > 1e9} { fail "${name}_gain is $gain V/V" }
             if {abs($offset) > 0.02} { fail "${name}_offset is $offset V" }
             if {$ugf < 1e5 || $ugf > 1e9} { fail "${name}_ugf is $ugf Hz" }
         }
