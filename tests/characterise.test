@@ -127,6 +127,27 @@ test characterise-check-4 {a large residual fails the check} -body {
         residual_v1 1e-5 residual_out 1e-3 rms_v1 0.05 rms_out 0.05] $ideal
 } -returnCodes error -match glob -result {*out equation is 2.00% of its signal*}
 
+test characterise-source-1 {a core with Magic's wiring capacitors is the extracted one} -body {
+    characterise::core_source [file join $cases core_extracted.spice]
+} -result extracted
+
+# Estimated wire loads, named cw_ by hand, must not count
+test characterise-source-2 {a core without them is the schematic} -body {
+    characterise::core_source [file join $cases core_schematic.spice]
+} -result schematic
+
+test characterise-source-3 {a netlist without the core fails} -body {
+    characterise::core_source [file join $cases ngspice_banks.log]
+} -returnCodes error -match glob -result {*holds no biquad_ppf}
+
+test characterise-summary-1 {summary lines of a run} -body {
+    set ideal [characterise::ideal_core]
+    set fit [dict create coefficients [dict merge [dict get $ideal coefficients] {s4_v1_bias 0 s4_out_bias 0}] \
+        residual_v1 1e-4 residual_out 5e-5 rms_v1 0.054 rms_out 0.042 pole {0.984 0.3828} ideal $ideal source extracted]
+    set lines [characterise::summary [dict create fit $fit times {core 45.6}]]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines end]
+} -result {10 {characterise: core from the extracted netlist} {characterise: core fit residual 0.100 mV (v1) and 0.050 mV (out), signal 54.0 mV and 42.0 mV rms} {characterise: core took 45.6 s}}
+
 # PARAMETER FILE
 
 test characterise-params-1 {a complete file is read} -body {
@@ -173,6 +194,49 @@ foreach {name file message} {
         characterise::read_params [file join $cases $file]
     } -returnCodes error -match glob -result $message
 }
+
+# RANGES
+
+set good [characterise::read_params [file join $cases params_good.txt]]
+
+test characterise-banks-1 {banks of a good run pass} -body {
+    characterise::check_banks $good
+} -result {}
+
+test characterise-banks-2 {a bank at twice its units fails} -body {
+    characterise::check_banks [dict replace $good s2_e [expr {2 * [dict get $good s2_e]}]]
+} -returnCodes error -match glob -result {*s2_e is * for 32 units*}
+
+# The odd bank is placed first and last in the table, so the spread is found in either place
+test characterise-banks-3 {one bank 5% high fails, first or last} -body {
+    set out {}
+    foreach name {s1_d s3_k2} {
+        set changed [dict replace $good $name [expr {1.05 * [dict get $good $name]}]]
+        lappend out [catch {characterise::check_banks $changed} message] [string match {*spread from 53.05 to 55.70 fF} $message]
+    }
+    set out
+} -result {1 1 1 1}
+
+test characterise-banks-4 {one bank 5% low fails, first or last} -body {
+    set out {}
+    foreach name {s1_d s3_k2} {
+        set changed [dict replace $good $name [expr {0.95 * [dict get $good $name]}]]
+        lappend out [catch {characterise::check_banks $changed} message] [string match {*spread from 50.39 to 53.05 fF} $message]
+    }
+    set out
+} -result {1 1 1 1}
+
+test characterise-otas-1 {OTAs of a good run pass} -body {
+    characterise::check_otas $good
+} -result {}
+
+test characterise-otas-2 {an offset of 30 mV fails} -body {
+    characterise::check_otas [dict replace $good s3_ota2_offset -0.03]
+} -returnCodes error -match glob -result {*s3_ota2_offset is -0.03 V}
+
+test characterise-otas-3 {a gain in dB in place of V/V fails} -body {
+    characterise::check_otas [dict replace $good s1_ota1_gain 85.2]
+} -returnCodes error -match glob -result {*s1_ota1_gain is 85.2 V/V}
 
 # SIMULATION OUTPUT
 
