@@ -30,12 +30,14 @@ proc model::yield_sample {} {
     set start [clock milliseconds]
     characterise::spiceinit $dir
     set params [dict create vdd $vdd vcm [expr {$vdd / 2.0}] seed $seed]
-    set params [dict merge $params [characterise::banks $dir $header]]
-    set params [dict merge $params [characterise::otas $dir $header $netlist]]
+    set banks [characterise::banks $dir $header]
+    characterise::check_banks $banks
+    set otas [characterise::otas $dir $header $netlist]
+    characterise::check_otas $otas
+    set params [dict merge $params $banks $otas]
     set fit [characterise::core $dir $header $netlist $vdd]
     set params [dict merge $params [dict get $fit coefficients]]
     dict set params comparator_trip [expr {$trip_sigma * [normal $seed]}]
-    characterise::check_ranges $params
     set path [file join $dir model.params]
     characterise::write_params $path $params
     puts [format "yield: characterised in %.1f s" [expr {([clock milliseconds] - $start) / 1e3}]]
