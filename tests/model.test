@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model bench.tcl]
-source [file join $root model agree.tcl]
+source [file join $root model edge.tcl]
 source [file join $root benches design_values.tcl]
 
 set cases [file join $root tests cases]
@@ -285,5 +285,16 @@ test deck-missing-include {an include that cannot be found fails} -body {
     close $fd
     model::expand $path {}
 } -returnCodes error -match glob -result {*cannot find the included file nowhere.spice*}
+
+test edge-deck-changed {a tone deck that no longer sets its tone as expected is refused} -setup {
+    set saved $model::tone_deck
+    set model::tone_deck [file join $cases model_deck_top.sp]
+    set ::env(SIGNOFF_DIR) $scratch
+} -body {
+    model::edge
+} -cleanup {
+    set model::tone_deck $saved
+    unset ::env(SIGNOFF_DIR)
+} -returnCodes error -match glob -result {*no longer sets ftone and tlast*}
 
 cleanupTests
