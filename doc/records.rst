@@ -239,8 +239,10 @@ The MIM units of the extracted core carry a plate-to-plate parasitic of 2.7 fF e
 every capacitor, so it leaves the ratios alone. The likely cause is wiring coupling between the
 two integrators. The extracted core couples v1 to x2 by 2.16 fF and out to x1 by 2.11 fF, which
 act as unswitched capacitors across the loop. Added to the core's charge equations with the tt
-OTA gain, the v1 to x2 coupling alone moves the pole radius from 0.98397 to 0.98411, which is
-about the fitted 0.98408. This was computed from the equations, and no layout change was tried.
+OTA gain, the v1 to x2 coupling alone moves the pole radius from 0.98397 to 0.98411, and both
+couplings together to 0.98402, against the fitted 0.98408. The radius also moves with the corner
+(0.98370 at slow_cold), which the couplings alone do not explain. This was computed from the
+equations, and no layout change was tried.
 
 Model against the transistors near the band edge
 ------------------------------------------------
