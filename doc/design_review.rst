@@ -90,8 +90,9 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
      - moderate
      - Each decision is counted on the clk edge after its strobe, while cmp_en still holds that
        cycle's value, and cmp_clr clears the latch in the last settling cycle before each window.
-     - Sequencer bench case with the decision preloaded high (not built yet); ``selftest_model``
-       (not built yet)
+     - ``sequencer`` bench, case ``held_decision`` (latch set high after judge A, checked low
+       as each window opens), rows ``sequencer_bench``; planted fault ``cmp_clr_late``;
+       ``selftest_model`` (not built yet)
    * - S1
      - A bias that never starts settles at its leakage value, so a start-up figure that takes
        the final value from the same run scores 0 us.
