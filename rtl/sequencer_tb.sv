@@ -51,7 +51,7 @@ module sequencer_tb;
     localparam int  JUDGE_B_START = TONE_B_START + SETTLE_B;
     localparam int  RUN_END = JUDGE_B_START + JUDGE_B;
     localparam int  DONE_CYCLE = RUN_END + 1;
-    localparam int  PRINTED = 20;             // failures printed a case
+    localparam int  PRINTED = 20;             // failures printed in a case
 
     real  vin, vtst, vth, vout;
     real  gain = 1.0;
@@ -74,6 +74,12 @@ module sequencer_tb;
 
     // CLOCK
     initial forever #(PERIOD / 2) clk = ~clk;
+
+    // The longest case takes about 850 cycles.
+    initial begin
+        #(PERIOD * 2000);
+        $fatal(1, "sequencer_tb: case %s still running after 2000 cycles", name);
+    end
 
     // CHECKS
     task automatic check(input bit ok, input string what);
@@ -135,7 +141,7 @@ module sequencer_tb;
         #1;
         check_known();
         if (cycle < 0) begin
-            check({test_en, test_level, cmp_en, cmp_clr, pass, done} === 6'b0, "outputs not low before the first run");
+            check({test_en, test_level, cmp_en, cmp_clr, pass, done} === 6'b0, "outputs not low with no run since reset");
         end else begin
             check(test_en === (cycle < DONE_CYCLE), $sformatf("test_en %b in cycle %0d", test_en, cycle));
             check(test_level === level_at(cycle), $sformatf("test_level %b in cycle %0d", test_level, cycle));
