@@ -85,6 +85,7 @@ proc sequencer_bench::elaborate {rtl log} {
     if {[catch {exec yosys -q -l $log -p $script 2>@1} message]} {
         fail "yosys read_slang failed (see $log): $message"
     }
+    if {[string trim $message] ne ""} { fail "yosys warned (see $log): $message" }
 }
 
 # RESULTS
