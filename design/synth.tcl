@@ -11,7 +11,7 @@ namespace eval synth {
         ripple_max_db gain_check_hz gain_tolerance_db loss_min_db ktc_max_uv
         units_max core_units_max integrating_max_pf load_max_pf node_peak_max
         core_radius_tolerance core_angle_tolerance core_s_min core_s_max
-        codec_pf comparator_pf
+        codec_pf comparator_pf core_charge_loss
     }
     variable group_members {
         1 {D C E K1}
@@ -20,6 +20,9 @@ namespace eval synth {
     variable switched {C E K1 A Cs Ct}
     # units and kT/C at fast_hot of the set that the first-fit search of the first cut kept
     variable first_cut {1321 336.4}
+    # fraction of the switched charge that the drawn core's integrators leave untransferred,
+    # set from the specification file by run
+    variable core_loss 0.0
 }
 
 proc synth::fail {message} {
@@ -94,10 +97,13 @@ proc synth::check_spec {path spec} {
             fail "$path: '$key' must be positive, got [dict get $spec $key]"
         }
     }
-    foreach key {noise_low_hz codec_pf comparator_pf cap_dw_um cap_dw_high_um cap_dw_low_um} {
+    foreach key {noise_low_hz codec_pf comparator_pf cap_dw_um cap_dw_high_um cap_dw_low_um core_charge_loss} {
         if {[dict get $spec $key] < 0} {
             fail "$path: '$key' must not be negative, got [dict get $spec $key]"
         }
+    }
+    if {$core_charge_loss >= 0.01} {
+        fail "$path: core charge loss $core_charge_loss is not a small fraction"
     }
     if {$fpass_hz >= $fstop_hz} {
         fail "$path: passband edge $fpass_hz Hz must lie below the stopband edge $fstop_hz Hz"
@@ -227,8 +233,13 @@ proc synth::cap {caps name} {
 # Charge equations of one section in p1, with every OTA input at -vout/A0:
 #   alpha1 V1 - beta1 V1/z = (E/z - C) V2 - K1 X + Q1
 #   alpha2 V2 - beta2 V2/z = A V1/z - K2 (1 - 1/z) X + Q2
+# The core (a set with Cs) transfers its switched charge into D and B short by core_loss.
 proc synth::section_coefficients {caps ginv} {
+    variable core_loss
     foreach name {D C E K1 B A K2 Cs Ct} { set $name [cap $caps $name] }
+    if {$Cs > 0} {
+        foreach name {C K1 A} { set $name [expr {[set $name] * (1.0 - $core_loss)}] }
+    }
     set alpha1 [expr {$D * (1.0 + $ginv) + ($C + $E + $K1) * $ginv}]
     set beta1  [expr {$D * (1.0 + $ginv)}]
     set alpha2 [expr {($B + $Cs) * (1.0 + $ginv) + ($A + $K2 + $Ct) * $ginv}]
@@ -1485,7 +1496,9 @@ proc synth::core_kinds {spec forms candidates share_uv ginv} {
 # MAIN
 
 proc synth::run {spec_path design_dir spice_dir} {
+    variable core_loss
     set spec [read_spec $spec_path]
+    set core_loss [dict get $spec core_charge_loss]
     set ginv [expr {pow(10.0, -[dict get $spec ota_gain_db] / 20.0)}]
     set cells [dict get $spec cells]
 

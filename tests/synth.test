@@ -97,6 +97,24 @@ test synth-round-1 {group rounded with its smallest capacitor at m units} -body 
     synth::round_group {D 1.0 C 0.83 E 0.36 K1 0.14} 1 2
 } -result {D 14 C 12 E 5 K1 2}
 
+# CORE CHARGE LOSS
+# Only a set with Cs (the core) loses charge, and on C, K1 and A alone: the product A C of the
+# middle denominator term falls by the square of what is kept.
+test synth-core-loss "the core's charge loss scales C, K1 and A of a set with Cs only" -body {
+    set core {D 1.0 C 1.0 K1 1.0 B 1.0 A 1.0 K2 0.1 Cs 0.2 Ct 0.1}
+    set plain {D 1.0 C 1.0 E 0.1 K1 1.0 B 1.0 A 1.0 K2 0.1}
+    set synth::core_loss 0.0
+    set core_den [dict get [synth::section_coefficients $core 0.0] den]
+    set plain_den [dict get [synth::section_coefficients $plain 0.0] den]
+    set synth::core_loss 0.01
+    set core_lossy [dict get [synth::section_coefficients $core 0.0] den]
+    set plain_lossy [dict get [synth::section_coefficients $plain 0.0] den]
+    set core_num [dict get [synth::section_coefficients $core 0.0] num]
+    set synth::core_loss 0.0
+    list [format %.6f [expr {[lindex $core_lossy 1] - [lindex $core_den 1]}]] \
+        [expr {$plain_lossy eq $plain_den}] [format %.4f [lindex $core_num 1]]
+} -result {-0.019900 1 -0.7801}
+
 # GARBLED SPECIFICATIONS
 
 foreach {name file message} {
@@ -112,6 +130,8 @@ foreach {name file message} {
     atten-huge        synth_atten_huge.spec         {'atten_db' = 4000.0 dB is too large to compute with}
     ripple-tiny       synth_ripple_tiny.spec        {'ripple_db' = 1e-20 dB is too small to compute with}
     fs-infinite       synth_fs_infinite.spec        {'fs_hz' must be a finite number, got '1e999'}
+    charge-loss-large synth_charge_loss_large.spec  {core charge loss 0.5 is not a small fraction}
+    charge-loss-negative synth_charge_loss_negative.spec {'core_charge_loss' must not be negative}
 } {
     test synth-garbled-$name "garbled specification fails: $name, writing nothing" -body {
         set dir [scratch]
