@@ -249,3 +249,34 @@ Model against the transistors near the band edge
 
 ``make edge`` runs the agreement bench with the tone at fs/17 (3294 Hz) and a window of 68
 samples (four periods), near the passband's last peak, where the core's Q shows.
+
+Self-test yield on the model
+----------------------------
+
+``make yield`` runs the self-test on the model over 100 fixed-seed mismatch samples at tt
+(``benches/records.toml``, bench ``yield``). Each sample characterises the plain sections' banks
+and OTAs and fits the core from its extracted transient, so these carry the kit's mismatch of
+that sample. The comparator's own bench takes two minutes a run, so its trip point was not
+simulated. It was drawn from a normal distribution with a mean of 0 and a sigma of 3.1 mV (the
+figure of 24 mismatch samples of the comparator at tt), seeded by the sample's seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outcome
+     - Samples
+   * - Pass
+     - 88
+   * - Fail, judge A below 8 decisions (vout low)
+     - 6 (samples 18, 45, 47, 66, 80, 86)
+   * - Fail, judge B counted decisions (vout high)
+     - 5 (samples 24, 26, 29, 58, 77)
+   * - Not characterised (core fit outside its bound)
+     - 1 (sample 72)
+
+The self-test passes in 88 of the 99 samples that ran. Every failure comes from the DC offset at
+vout, which moves both judges' margins in opposite directions. From the margins of the 99 samples
+that offset has a sigma of 71 mV, against nominal margins of 105 mV (judge A) and 126 mV
+(judge B), so the self-test fails about one part in nine. The design review estimated 74 mV from
+the OTAs' offset. In sample 72 the characterisation stopped because the fitted core's pole
+radius came out at 0.98602, 2.1e-3 above the design's, which is outside the fit's bound of 1e-3.
