@@ -69,8 +69,10 @@ ripple is 0.763, 0.639 and 0.863 dB, which misses the 0.7 dB limit at tt and fas
 drawn core peaks higher than designed (`doc/records.rst`, `signoff/pending`). The output noise
 estimate is 859, 830 and 905 uV rms against the 400 uV limit, set by the OTAs and not by kT/C
 (`doc/failures.rst`). The self-test on the model passes at every corner and in the five mismatch
-samples, and at tt the model's gain at 1.75 kHz lies 0.0012 dB below that of the transistors
-(-0.1006 against -0.0994 dB). The sequencer's bench and flow are not measured yet. The
+samples, but in only 88 of 99 samples of the longer `make yield` record, because the OTAs'
+offsets move vout by 71 mV rms. At tt the model's gain at 1.75 kHz lies 0.0012 dB below that of
+the transistors (-0.1006 against -0.0994 dB). The sequencer's bench and flow are not measured
+yet. The
 crossings, the mismatch samples of the whole filter, the phase generator's timing and the
 model's records are in `doc/records.rst`.
 
