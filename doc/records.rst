@@ -248,7 +248,24 @@ Model against the transistors near the band edge
 ------------------------------------------------
 
 ``make edge`` runs the agreement bench with the tone at fs/17 (3294 Hz) and a window of 68
-samples (four periods), near the passband's last peak, where the core's Q shows.
+samples (four periods), near the passband's last peak, where the core's Q shows. Both runs see
+the same stimulus (their vin samples differ by at most 0.16 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain at 3294 Hz, tt
+     - Value
+   * - Design (synthesis, 75 dB OTAs)
+     - -0.123 dB
+   * - Transistors, drawn core extracted
+     - +0.165 dB
+   * - Model
+     - +0.168 dB
+
+The transistors stand 0.29 dB above the design there, so the raised peak near 3.3 kHz is a
+property of the drawn core and not of the model's fit. The model agrees with the transistors
+within 0.003 dB at this frequency, as it does within 0.001 dB at 1.75 kHz.
 
 Self-test yield on the model
 ----------------------------
