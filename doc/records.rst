@@ -203,45 +203,46 @@ response, with the zero-input run subtracted. The responses are kept in
      - slow_cold
      - fast_hot
    * - Gain at DC
-     - -0.566 dB
-     - -0.569 dB
      - -0.554 dB
+     - -0.552 dB
+     - -0.548 dB
    * - Gain at 1.75 kHz
-     - -0.101 dB
-     - -0.100 dB
-     - -0.088 dB
+     - -0.099 dB
+     - -0.099 dB
+     - -0.092 dB
    * - Highest passband gain (3330 Hz)
-     - +0.197 dB
-     - +0.062 dB
-     - +0.309 dB
+     - +0.155 dB
+     - +0.114 dB
+     - +0.129 dB
    * - Passband ripple, DC to 3.4 kHz
-     - 0.763 dB
-     - 0.639 dB
-     - 0.863 dB
+     - 0.709 dB
+     - 0.666 dB
+     - 0.677 dB
    * - Loss at 4.7 kHz
-     - 44.99 dB
-     - 44.97 dB
-     - 45.01 dB
+     - 45.06 dB
+     - 45.05 dB
+     - 45.07 dB
    * - Loss at 7 kHz
-     - 81.9 dB
-     - 81.8 dB
-     - 81.9 dB
+     - 82.0 dB
+     - 82.0 dB
+     - 82.0 dB
    * - Fitted core pole radius (design 0.98389)
-     - 0.98408
-     - 0.98370
-     - 0.98426
+     - 0.98404
+     - 0.98397
+     - 0.98391
 
 The loss above 4.7 kHz never falls below its value at 4.7 kHz. The ripple misses the
-specification's 0.7 dB at tt and fast_hot. The design gives 0.528 dB. At tt the response near
-3.3 kHz stands 0.23 dB above the design, and the fitted core accounts for 0.21 dB of the 0.24 dB
-rise in ripple, the plain sections with their measured banks and OTAs for the rest.
+specification's 0.7 dB at tt by 0.009 dB. The design gives 0.528 dB. At tt the response near
+3.3 kHz stands 0.18 dB above the design. Of that, 0.15 dB comes from the fitted core, whose pole
+radius lies 1.5e-4 above the design's, and 0.03 dB from the plain sections with their measured
+banks and OTAs.
+
 The MIM units of the extracted core carry a plate-to-plate parasitic of 2.7 fF each, the same on
 every capacitor, so it leaves the ratios alone. The likely cause is wiring coupling between the
 two integrators. The extracted core couples v1 to x2 by 2.16 fF and out to x1 by 2.11 fF, which
 act as unswitched capacitors across the loop. Added to the core's charge equations with the tt
 OTA gain, the v1 to x2 coupling alone moves the pole radius from 0.98397 to 0.98411, and both
-couplings together to 0.98402, against the fitted 0.98408. The radius also moves with the corner
-(0.98370 at slow_cold), which the couplings alone do not explain. This was computed from the
+couplings together to 0.98402, against the fitted 0.98404. This was computed from the
 equations, and no layout change was tried.
 
 Model against the transistors near the band edge

@@ -64,14 +64,14 @@ the wrong capacitor in the layout script) by LVS.
 The rows on the model come from `signoff sim signoff/jorvaf.toml model` and `... agree` runs on
 this branch, not from the CI run above. The model's plain sections take their banks and OTAs from
 schematic simulations at the run's corner, and its core is fitted to a transient of the extracted
-core. Its loss at 4.7 kHz is 44.99, 44.97 and 45.01 dB at tt, slow_cold and fast_hot. Its passband
-ripple is 0.763, 0.639 and 0.863 dB, which misses the 0.7 dB limit at tt and fast_hot because the
-drawn core peaks higher than designed (`doc/records.rst`, `signoff/pending`). The output noise
+core. Its loss at 4.7 kHz is 45.06, 45.05 and 45.07 dB at tt, slow_cold and fast_hot. Its passband
+ripple is 0.709, 0.666 and 0.677 dB, which misses the 0.7 dB limit at tt because the drawn core
+peaks higher than designed (`doc/records.rst`, `signoff/pending`). The output noise
 estimate is 859, 830 and 905 uV rms against the 400 uV limit, set by the OTAs and not by kT/C
 (`doc/failures.rst`). The self-test on the model passes at every corner and in the five mismatch
 samples, but in only 88 of 99 samples of the longer `make yield` record, because the OTAs'
-offsets move vout by 71 mV rms. At tt the model's gain at 1.75 kHz lies 0.0012 dB below that of
-the transistors (-0.1006 against -0.0994 dB). The sequencer's bench and flow are not measured
+offsets move vout by 71 mV rms. At tt the model's gain at 1.75 kHz lies 0.0003 dB above that of
+the transistors (-0.0991 against -0.0994 dB). The sequencer's bench and flow are not measured
 yet. The
 crossings, the mismatch samples of the whole filter, the phase generator's timing and the
 model's records are in `doc/records.rst`.
