@@ -294,7 +294,7 @@ figure of 24 mismatch samples of the comparator at tt), seeded by the sample's s
 
 The self-test passes in 88 of the 99 samples that ran. Every failure comes from the DC offset at
 vout, which moves both judges' margins in opposite directions. From the margins of the 99 samples
-that offset has a sigma of 71 mV, against nominal margins of 105 mV (judge A) and 126 mV
+that offset has a sigma of 71 mV, against nominal margins of 105 mV (judge A) and 125 mV
 (judge B), so the self-test fails about one part in nine. The design review estimated 74 mV from
 the OTAs' offset. In sample 72 the characterisation stopped because the fitted core's pole
 radius came out at 0.98602, 2.1e-3 above the design's, which is outside the fit's bound of 1e-3.
