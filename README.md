@@ -71,8 +71,7 @@ estimate is 859, 830 and 905 uV rms against the 400 uV limit, set by the OTAs an
 (`doc/failures.rst`). The self-test on the model passes at every corner and in the five mismatch
 samples, but in only 88 of 99 samples of the longer `make yield` record, because the OTAs'
 offsets move vout by 71 mV rms. At tt the model's gain at 1.75 kHz lies 0.0003 dB above that of
-the transistors (-0.0991 against -0.0994 dB). The sequencer's bench and flow are not measured
-yet. The
+the transistors (-0.0991 against -0.0994 dB). The
 crossings, the mismatch samples of the whole filter, the phase generator's timing and the
 model's records are in `doc/records.rst`.
 
