@@ -26,13 +26,14 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
      - serious
      - The synthesis ranks all 24 orders by its noise estimate and keeps Q 1.61, 3.47, 0.68,
        11.53, with one multiplier per capacitor group.
-     - ``tests/synth.test`` (noise against order); ``output_noise`` on the model (not built yet)
+     - ``tests/synth.test`` (noise against order); ``output_noise`` on the model (missed, in
+       ``signoff/pending``)
    * - R2
      - A Miller OTA's sampled thermal noise goes as kT/Cc whatever its gm, and a small input
        pair adds flicker, so the eight OTAs exceed their share.
      - serious
      - Cc of at least 3 pF and input devices of at least 100 um2 each in ``cells/ota.sch``.
-     - OTA .noise in the model bench and ``output_noise`` (not built yet)
+     - OTA .noise in the model bench and ``output_noise`` (missed, in ``signoff/pending``)
    * - R3
      - With its switches on, an integrator's OTA sees only capacitors at DC, so a loop bench
        without a DC path reads the margin of a railed amplifier.
@@ -54,8 +55,8 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
      - moderate
      - Joint integer search for the core (radius within 5e-5, angle within 8e-4 of a target
        moved by the pole shift of 75 dB OTAs), core budget 300 units.
-     - ``tests/synth.test`` (rounded core inside its targets); ``passband_ripple`` on the model
-       (not built yet)
+     - ``tests/synth.test`` (rounded core inside its targets); ``passband_ripple`` on the model,
+       after the drawn core's charge loss entered the synthesis (see the design failures)
    * - R6
      - The first plan's largest OTA load was 8 pF at slow_cold with cap high, where a design set
        for 6 pF loses its margin.
@@ -92,7 +93,7 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
        cycle's value, and cmp_clr clears the latch in the last settling cycle before each window.
      - ``sequencer`` bench, case ``held_decision`` (latch set high after judge A, checked low
        as each window opens), rows ``sequencer_bench``; planted fault ``cmp_clr_late``;
-       ``selftest_model`` (not built yet)
+       ``selftest_model``
    * - S1
      - A bias that never starts settles at its leakage value, so a start-up figure that takes
        the final value from the same run scores 0 us.
@@ -104,9 +105,11 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
      - The model reads ideal unit counts, so wiring capacitance across the core's Cs, which
        moves its pole radius, never reaches the ripple row.
      - moderate
-     - The model is to take effective capacitor ratios from simulation of the core at each
-       corner, and ripple is to run with fixed-seed capacitor mismatch.
-     - Model and ``passband_ripple`` (not built yet)
+     - The model bench fits the core's charge equations to a transient of its extracted netlist
+       at each corner and sample, and the kit's MIM mismatch enters the banks and the core
+       through the sample's own simulations.
+     - ``model`` bench, ``passband_ripple`` (three corners) and the mismatch samples of
+       ``selftest_model_mismatch``
    * - S3
      - A filter that starts railed recovers for milliseconds, longer than settle A, so the
        self-test can fail a good part.
@@ -238,8 +241,9 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
        which adds 1.2% on that node and more on the second integrators, so it under-counts the
        total by 1 to 7%.
      - minor
-     - Not mended yet. The term goes into the estimate with the model bench.
-     - ``make noise``; ``output_noise`` on the model (not built yet)
+     - Not mended. The model bench runs benches/noise.tcl unchanged, so its estimate still
+       leaves this term out, which can only widen the miss.
+     - ``make noise``; ``output_noise`` on the model (missed)
    * - V3
      - Output noise at fast_hot is 911 uV against 400. The nfet mirror carries 97% of the input
        flicker power at 1 kHz and 76% of the white power at 100 kHz. With the mirror, M8 and M9
@@ -272,7 +276,8 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
      - serious
      - The larger mirror cuts the OTA offset. F-type damping in biquad3 would cut its offset gain
        from 29.7 to 3.9. The five-sample tone run records the offset at vout.
-     - ``make mismatch`` (offset_mv); ``selftest_model_mismatch`` (not built yet)
+     - ``make mismatch`` (offset_mv); ``selftest_model_mismatch`` (five samples); ``make yield``
+       (100 samples of the model, doc/records.rst)
    * - V7
      - The comparator bench read numerical artefacts: with Gear at a 100 ns ceiling, single
        decisions were wrong at +13.4 mV at tt, random within 25 mV in a mismatch sample, and

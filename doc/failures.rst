@@ -203,3 +203,49 @@ The first runs of ``layout/biquad_ppf.tcl`` met these, each mended in the script
   drawn core loses its estimated loads and the LVS netlist drops the ideal capacitors.
 - The OTA's new pull-up nets stopped the script ("no riser for net g7"), because it listed the
   OTA's inner nets by hand. The risers are now made for every net of the placed devices.
+
+The drawn core lifted the last ripple peak
+------------------------------------------
+
+With the first capacitor set (1316 units) the model bench gave 0.709 dB of passband ripple at tt
+against the specification's 0.7 dB (0.666 and 0.677 dB at slow_cold and fast_hot, 0.528 dB by
+design). The peak at 3.33 kHz stood 0.18 dB above the design. The transistors with the extracted
+core confirmed it within 0.003 dB (``make edge``, 3294 Hz, doc/records.rst), so the model's fit
+was not at fault.
+
+We split the rise by recomputing the cascade with the core's fitted coefficients, one group at a
+time (tt, model):
+
+- OTAs of 85 dB where the synthesis centres the core on 75 dB: +0.05 dB.
+- The core's two hold coefficients (pole radius 0.98404 against 0.98397 with the real OTA gain,
+  from the wiring couplings across the loop): +0.03 dB.
+- The core's transfer of C, K1 and A, 0.10% to 0.15% below its counts, which put the pole angle
+  0.14% low: +0.10 dB.
+
+Attempts, each computed with the synthesis and the fitted deviations of the first core:
+
+- Attempt 1, the core's angle target raised by 0.14%: the search re-balanced the plain sections
+  against the shifted core, and the ripple with the fitted deviations stayed at 0.709 dB.
+- Attempt 2, the synthesis centred on 85 dB OTAs: no capacitor set held every budget (the largest
+  OTA load went above 8 pF).
+- Attempt 3, the synthesis ripple budget at 0.50 dB: no capacitor set held every budget.
+
+Fix: the synthesis carries the core's charge loss (``core_charge_loss = 1.4e-3`` in
+design/jorvaf.spec, fitted at tt) on C, K1 and A in every response that it computes, the core's
+target included, so the plain sections are chosen against the core as drawn. The new set has 1306
+units (core D 72, C 31, K1 27, B 59, A 21, K2 2, Cs 4, Ct 2, S 2.0). The model bench gives 0.610,
+0.566 and 0.573 dB of ripple at tt, slow_cold and fast_hot. The loss is a fitted figure and not a
+derived one. If the OTA or the core's layout changes, it must be fitted again from the model
+bench's core fit (``s4_v1_out``, ``s4_v1_in`` and ``s4_out_v1`` against the counts).
+
+Input timing of the core's characterisation
+-------------------------------------------
+
+The first core fits moved the input level at the rising clk edge. The fitted pole radius then
+moved with the corner (0.98370 at slow_cold to 0.98426 at fast_hot) and K2's coefficient came out
+12% low. The extracted core couples ``in`` to the bottom plates of A and Cs by 128 fF each, and p2d
+opens 54 to 140 ns after the clk edge, so the input's step reached A while it still sampled v1.
+In the filter the core's input moves only in p1, after p2d has opened. Fix: the fit moves the
+input 300 ns after the clk edge and checks that p2d has opened by then. Any glitch on biquad3's
+output late in p2 would still reach A's sample through this coupling, so the core's input should
+be routed away from those bottom plates or shielded the next time the core is drawn.

@@ -193,7 +193,9 @@ Model response
 the blocks at its corner (the plain sections' banks and OTAs on the schematic, the core fitted
 from a transient of its extracted netlist) and takes the model's response from its impulse
 response, with the zero-input run subtracted. The responses are kept in
-``build/records/response_CORNER.csv`` from DC to 28 kHz in 10 Hz steps.
+``build/records/response_CORNER.csv`` from DC to 28 kHz in 10 Hz steps. The figures below are
+those of the capacitor set of 1306 units, from the same command run one corner at a time
+(``signoff sim signoff/jorvaf.toml model --corner CORNER --samples 0``).
 
 .. list-table::
    :header-rows: 1
@@ -203,47 +205,45 @@ response, with the zero-input run subtracted. The responses are kept in
      - slow_cold
      - fast_hot
    * - Gain at DC
-     - -0.554 dB
-     - -0.552 dB
-     - -0.548 dB
+     - -0.597 dB
+     - -0.598 dB
+     - -0.595 dB
    * - Gain at 1.75 kHz
-     - -0.099 dB
-     - -0.099 dB
-     - -0.092 dB
-   * - Highest passband gain (3330 Hz)
-     - +0.155 dB
-     - +0.114 dB
-     - +0.129 dB
+     - -0.167 dB
+     - -0.169 dB
+     - -0.163 dB
+   * - Highest passband gain
+     - +0.013 dB (3340 Hz)
+     - -0.033 dB (3340 Hz)
+     - -0.021 dB (3330 Hz)
    * - Passband ripple, DC to 3.4 kHz
-     - 0.709 dB
-     - 0.666 dB
-     - 0.677 dB
+     - 0.610 dB
+     - 0.566 dB
+     - 0.573 dB
    * - Loss at 4.7 kHz
-     - 45.06 dB
-     - 45.05 dB
-     - 45.07 dB
+     - 44.98 dB
+     - 44.97 dB
+     - 44.99 dB
    * - Loss at 7 kHz
-     - 82.0 dB
-     - 82.0 dB
-     - 82.0 dB
+     - 81.9 dB
+     - 81.9 dB
+     - 81.9 dB
    * - Fitted core pole radius (design 0.98389)
-     - 0.98404
-     - 0.98397
-     - 0.98391
+     - 0.98402
+     - 0.98393
+     - 0.98388
 
-The loss above 4.7 kHz never falls below its value at 4.7 kHz. The ripple misses the
-specification's 0.7 dB at tt by 0.009 dB. The design gives 0.528 dB. At tt the response near
-3.3 kHz stands 0.18 dB above the design. Of that, 0.15 dB comes from the fitted core, whose pole
-radius lies 1.5e-4 above the design's, and 0.03 dB from the plain sections with their measured
-banks and OTAs.
+The loss above 4.7 kHz never falls below its value at 4.7 kHz. The synthesis gives 0.548 dB of
+ripple with 75 dB OTAs.
 
+The first capacitor set (1316 units) gave 0.709, 0.666 and 0.677 dB of ripple on the same bench,
+and missed the specification's 0.7 dB at tt. The cause and the fix are in the design failures.
 The MIM units of the extracted core carry a plate-to-plate parasitic of 2.7 fF each, the same on
-every capacitor, so it leaves the ratios alone. The likely cause is wiring coupling between the
-two integrators. The extracted core couples v1 to x2 by 2.16 fF and out to x1 by 2.11 fF, which
-act as unswitched capacitors across the loop. Added to the core's charge equations with the tt
-OTA gain, the v1 to x2 coupling alone moves the pole radius from 0.98397 to 0.98411, and both
-couplings together to 0.98402, against the fitted 0.98404. This was computed from the
-equations, and no layout change was tried.
+every capacitor, so it leaves the ratios alone. The extracted core also couples v1 to x2 by
+2.16 fF and out to x1 by 2.11 fF, which act as unswitched capacitors across the loop. Added to
+the first core's charge equations with the tt OTA gain, the v1 to x2 coupling alone moves the
+pole radius from 0.98397 to 0.98411, and both couplings together to 0.98402, against the fitted
+0.98404. This was computed from the equations, and no layout change was tried.
 
 Model against the transistors near the band edge
 ------------------------------------------------
