@@ -67,9 +67,7 @@ proc model::capacitor_figures {params} {
     set corner [dict get {typ tt tt tt high high low low} [environment SIGNOFF_CAP]]
     set banks [bank_deviation $params $sections [synth::unit_farad $spec $corner]]
 
-    set ginv [expr {pow(10.0, -[dict get $spec ota_gain_db] / 20.0)}]
-    set coef [synth::section_coefficients [dict get [lindex $sections 3] caps] $ginv]
-    lassign [synth::denominator_poles [dict get $coef den]] design_radius design_angle
+    lassign [dict get [characterise::ideal_core] pole] design_radius design_angle
     lassign [core_pole $params] radius angle
     dict create banks $banks radius $radius angle $angle design_radius $design_radius design_angle $design_angle
 }

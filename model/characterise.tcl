@@ -531,10 +531,15 @@ proc characterise::ideal_core {} {
         if {[dict get $section cell] eq "biquad_ppf"} { set caps [dict get $section caps] }
     }
     if {$caps eq ""} { fail "design/captable.csv has no biquad_ppf" }
+
+    # the design's core carries the charge loss that the synthesis counts
+    set keep [expr {1.0 - [dict get $spec core_charge_loss]}]
+    set synth::core_loss [dict get $spec core_charge_loss]
     set coef [synth::section_coefficients $caps $ginv]
+    set synth::core_loss 0.0
     dict with coef {}
-    set C [synth::cap $caps C]
-    set K1 [synth::cap $caps K1]
+    set C [expr {[synth::cap $caps C] * $keep}]
+    set K1 [expr {[synth::cap $caps K1] * $keep}]
     set ideal [dict create s4_v1_hold [expr {$beta1 / $alpha1}] s4_v1_out [expr {-$C / $alpha1}] \
         s4_v1_in [expr {-$K1 / $alpha1}] s4_out_hold [expr {$beta2 / $alpha2}] \
         s4_out_v1 [expr {$A / $alpha2}] s4_out_step [expr {-$K2 / $alpha2}]]

@@ -37,12 +37,16 @@ proc ideal_params {{changes {}}} {
             dict set params s${index}_${ota}_ugf 5e6
         }
     }
+    # the design's core carries the charge loss that the synthesis counts
+    set keep [expr {1.0 - [dict get $spec core_charge_loss]}]
+    set synth::core_loss [dict get $spec core_charge_loss]
     set coef [synth::section_coefficients [dict get [lindex $sections 3] caps] [expr {1.0 / $gain}]]
+    set synth::core_loss 0.0
     dict with coef {}
     set caps [dict get [lindex $sections 3] caps]
     dict set params s4_v1_hold [expr {$beta1 / $alpha1}]
-    dict set params s4_v1_out [expr {-[dict get $caps C] / $alpha1}]
-    dict set params s4_v1_in [expr {-[dict get $caps K1] / $alpha1}]
+    dict set params s4_v1_out [expr {-[dict get $caps C] * $keep / $alpha1}]
+    dict set params s4_v1_in [expr {-[dict get $caps K1] * $keep / $alpha1}]
     dict set params s4_v1_bias 0.0
     dict set params s4_out_hold [expr {$beta2 / $alpha2}]
     dict set params s4_out_v1 [expr {$A / $alpha2}]
@@ -202,8 +206,10 @@ test bank-deviation {the largest deviation keeps its sign and wins in either pos
 test core-pole {the core's pole from its update equals the synthesis' pole} {
     set spec [synth::read_spec [file join $root design jorvaf.spec]]
     set sections [synth::read_captable [file join $root design captable.csv]]
+    set synth::core_loss [dict get $spec core_charge_loss]
     set coef [synth::section_coefficients [dict get [lindex $sections 3] caps] \
         [expr {pow(10.0, -[dict get $spec ota_gain_db] / 20.0)}]]
+    set synth::core_loss 0.0
     lassign [synth::denominator_poles [dict get $coef den]] radius angle
     lassign [model::core_pole [ideal_params]] fitted_radius fitted_angle
     list [near $fitted_radius $radius 1e-12] [near $fitted_angle $angle 1e-12]
