@@ -7,7 +7,7 @@ CORNERS := tt slow_cold fast_hot
 CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high
 JOBS := $(shell nproc)
 
-.PHONY: all synth banks synth-check netlists rtl loop-deck layout layout-png check tests signoff characterise noise crossings mismatch response yield edge clean
+.PHONY: all synth banks synth-check netlists rtl loop-deck layout layout-png plots check tests signoff characterise noise crossings mismatch response yield edge clean
 
 all: synth netlists rtl
 	signoff sim signoff/jorvaf.toml tone --corner tt
@@ -60,6 +60,12 @@ build/cells/biquad_ppf.spice: $(CORE_SOURCES)
 
 layout-png: build/layout/biquad_ppf.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/biquad_ppf_layout.png
+
+# the datasheet's curves from a finished `signoff run signoff/jorvaf.toml` (gnuplot)
+RUN ?= build/signoff/jorvaf
+LABEL ?= signoff run
+plots:
+	tclsh doc/plots.tcl $(RUN) doc "$(LABEL)"
 
 # SEQUENCER
 rtl: build/rtl/sequencer.vvp
