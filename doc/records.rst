@@ -256,17 +256,23 @@ the same stimulus (their vin samples differ by at most 0.16 mV).
    :header-rows: 1
 
    * - Gain at 3294 Hz, tt
-     - Value
+     - First set (1316 units)
+     - Set of 1306 units
    * - Design (synthesis, 75 dB OTAs)
      - -0.123 dB
+     - -0.154 dB
    * - Transistors, drawn core extracted
      - +0.165 dB
+     - -0.003 dB
    * - Model
      - +0.168 dB
+     - +0.004 dB
 
-The transistors stand 0.29 dB above the design there, so the raised peak near 3.3 kHz is a
-property of the drawn core and not of the model's fit. The model agrees with the transistors
-within 0.003 dB at this frequency, as it does within 0.001 dB at 1.75 kHz.
+With the first set the transistors stood 0.29 dB above the design there, so the raised peak near
+3.3 kHz was a property of the drawn core and not of the model's fit. With the set of 1306 units
+they stand 0.15 dB above the design, most of which is the 85 dB gain of the OTAs against the
+75 dB that the synthesis assumes. The model agrees with the transistors within 0.007 dB at this
+frequency.
 
 Self-test yield on the model
 ----------------------------
@@ -282,19 +288,26 @@ figure of 24 mismatch samples of the comparator at tt), seeded by the sample's s
    :header-rows: 1
 
    * - Outcome
-     - Samples
+     - First set (1316 units)
+     - Set of 1306 units
    * - Pass
      - 88
+     - 86
    * - Fail, judge A below 8 decisions (vout low)
      - 6 (samples 18, 45, 47, 66, 80, 86)
+     - 9 (samples 14, 17, 42, 45, 51, 57, 79, 90, 91)
    * - Fail, judge B counted decisions (vout high)
      - 5 (samples 24, 26, 29, 58, 77)
+     - 4 (samples 10, 49, 84, 89)
    * - Not characterised (core fit outside its bound)
      - 1 (sample 72)
+     - 1 (sample 72)
 
-The self-test passes in 88 of the 99 samples that ran. Every failure comes from the DC offset at
-vout, which moves both judges' margins in opposite directions. From the margins of the 99 samples
-that offset has a sigma of 71 mV, against nominal margins of 105 mV (judge A) and 125 mV
-(judge B), so the self-test fails about one part in nine. The design review estimated 74 mV from
-the OTAs' offset. In sample 72 the characterisation stopped because the fitted core's pole
-radius came out at 0.98602, 2.1e-3 above the design's, which is outside the fit's bound of 1e-3.
+With the set of 1306 units the self-test passes in 86 of the 99 samples that ran (88 of 99 with
+the first set). Every failure comes from the DC offset at vout, which moves both judges' margins
+in opposite directions. Half the difference of the two margins, which follows that offset, has a
+sigma of 75 mV over the 99 samples, against nominal margins of 102 mV (judge A) and 126 mV
+(judge B), so the self-test fails about one good part in eight. The design review estimated
+74 mV from the OTAs' offset (case V6). In sample 72 the characterisation stopped both times
+because the fitted core's pole radius came out at 0.98597, 2.1e-3 above the design's, which is
+outside the fit's bound of 1e-3. Its cause was not examined.
