@@ -249,3 +249,15 @@ In the filter the core's input moves only in p1, after p2d has opened. Fix: the 
 input 300 ns after the clk edge and checks that p2d has opened by then. Any glitch on biquad3's
 output late in p2 would still reach A's sample through this coupling, so the core's input should
 be routed away from those bottom plates or shielded the next time the core is drawn.
+
+Time reversal in the co-simulated self-test, second case
+--------------------------------------------------------
+
+With the capacitor set of 1306 units, the self-test on transistors at tt ran to its end and passed
+(7.494 ms, 419 clock periods), but d_cosim printed nine "time reversal" errors 3 ns after the clk
+edge at 964.29 us, so sign-off voided the run. ngspice had retracted its step by 0.99 ns after
+Icarus had already advanced to the later time. d_cosim accepts such a retraction when it lies
+within one Verilog tick, and the sequencer's 1 ps precision made every tick far shorter than the
+retraction. Fix: rtl/sequencer.sv runs on 10 ns ticks (``timescale 10ns / 10ns``). The logic has
+no delays and every event follows a 17.86 us clock, so the coarser tick changes no decision, and a
+short co-simulation of the sequencer alone gave the same tone timing on both precisions.

@@ -1,5 +1,7 @@
 // Self-test sequencer: two square-wave tones into the filter, the comparator's decisions counted in two windows.
-`timescale 1ns / 1ps
+// Ten-nanosecond ticks: in co-simulation ngspice can retract a step by about a nanosecond after
+// Icarus has taken it, which d_cosim reports as a time reversal unless it lies within one tick.
+`timescale 10ns / 10ns
 
 module sequencer #(
     parameter int SETTLE_A = 160,
