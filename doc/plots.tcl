@@ -98,7 +98,7 @@ proc plots::gnuplot {script} {
 }
 
 proc plots::terminal {png} {
-    return "set terminal pngcairo size 720,420 font 'DejaVu Sans,10'\nset output '$png'\nset grid\n"
+    return "set terminal pngcairo size 720,420 font 'DejaVu Sans,10' noenhanced\nset output '$png'\nset grid\n"
 }
 
 # PLOTS
@@ -179,9 +179,9 @@ set y2label 'output noise estimate, 300 Hz to 3.4 kHz (uV rms)'
 set y2range \[0:1000\]
 set y2tics
 set ytics nomirror
-set key top left
-plot '$data' using (\$1 - 0.2):3:xtic(2) with boxes lc rgb '#1f77b4' title 'THD, transistors', \
-     '$data' using (\$1 + 0.2):4 axes x1y2 with boxes lc rgb '#ff7f0e' title 'noise estimate, model', \
+set key top center opaque box
+plot '$data' using (\$1 + 0.2):4:xtic(2) axes x1y2 with boxes lc rgb '#ff7f0e' title 'noise estimate, model', \
+     '$data' using (\$1 - 0.2):3 with points pt 7 ps 2 lc rgb '#1f77b4' title 'THD, transistors', \
      -50 with lines dt 2 lc rgb '#1f77b4' title 'THD limit (stretch)', \
      400 axes x1y2 with lines dt 2 lc rgb '#ff7f0e' title 'noise limit'
 "

@@ -1,0 +1,361 @@
+Jorvaf datasheet
+================
+
+Eighth-order 0.5 dB Chebyshev switched-capacitor low-pass filter, SKY130, 1.8 V, hard block.
+
+Description
+-----------
+
+Jorvaf band-limits the voice pickup ahead of an 8 kS/s codec. It passes 0 to 3.4 kHz within
+0.5 dB and rejects 4.7 kHz and above by at least 38 dB. The filter is clocked at 56 kHz and draws
+about 33 uA from one 1.8 V supply. A self-test started by one pin checks the passband and the
+stopband with the filter's own comparator in 7.49 ms and reports a pass bit.
+
+The filter is four cascaded stray-insensitive two-integrator biquads. Each section's zeros sit at
+half the clock rate, formed by its input capacitors, so the response falls steeply above 4 kHz and
+has a deep notch at 28 kHz. The last section (Q 11.5) uses partial positive feedback around its
+second integrator, and it is the drawn core of the block. Every capacitor is a whole count of one
+5 um by 5 um MIM unit, 1316 units in all. The OTAs are single-ended Miller two-stage amplifiers
+referred to the mid-rail input vcm.
+
+.. code-block:: text
+
+               vtst  vcm                                                     vth
+                 |    |                                                       |
+    vin ---[input_mux]---[biquad1]---[biquad2]---[biquad3]---[biquad_ppf]---+---> vout
+                 ^        Q 1.61      Q 3.47      Q 0.68      Q 11.5        |
+                 |                                                     [comparator]
+    test, rst_n  |  test_en, test_level             cmp_en, cmp_clr           | decision
+    ------>[sequencer]<--------------------------------------------------------+
+    clk ----+   +---> pass, done
+            |
+       [clock_gen] ---> two non-overlapping phases and their delayed copies to every switch
+       [bias] --------> vbp to every OTA
+
+The sequencer is synthesised logic (sky130_fd_sc_hd) that sits beside the analog block. It drives
+test_en, test_level, cmp_en and cmp_clr into the analog block and reads decision back.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - analog and sequencer supply, ground
+   * - vin
+     - analog in
+     - vcm +/- 0.4 V
+     - signal from the preamplifier, whose pole must remove images near 56 kHz
+   * - vout
+     - analog out
+     - vcm +/- 0.4 V
+     - sampled-data output, settled in the first half of each clock period, into the codec (2 pF)
+   * - vcm
+     - analog in
+     - vdd/2
+     - mid-rail reference, from a source of 1 kohm or less
+   * - vtst
+     - analog in
+     - vcm + 0.4 V
+     - high level of the self-test's square wave
+   * - vth
+     - analog in
+     - vcm + 0.315 V
+     - comparator threshold of the self-test, decoupled by 1.8 pF on chip
+   * - clk
+     - digital in
+     - 56 kHz
+     - master clock, 50% duty cycle
+   * - rst_n
+     - digital in
+     -
+     - sequencer reset, active low
+   * - test
+     - digital in
+     -
+     - a rising edge starts the self-test
+   * - pass, done
+     - digital out
+     -
+     - self-test result, held until the next start or reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - 0 to 70 C
+   * - Clock
+     - 56 kHz; the response scales with it
+   * - Signal
+     - vcm +/- 0.4 V at vin and vout
+   * - Load on vout
+     - 2 pF (codec input)
+
+We verify at three corners: tt (tt devices, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and
+capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Crossings of these
+ranges and mismatch samples are recorded in ``doc/records.rst``. No trim is needed.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the CI run of commit e3b4372 (``.ci/run`` on a clean clone, which runs
+``signoff run`` on ``signoff/jorvaf.toml`` and ``signoff/biquad_ppf.toml``). The source column says
+what was simulated: "model" is the real-number SystemVerilog model with its parameters from
+simulations of the blocks at the same corner (the core's from its extracted netlist), "extracted"
+is the whole filter on transistors with the drawn core's extracted netlist (capacitance only) and the
+other sections on the schematic with estimated wire loads, and "schematic" is a block alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Source, bench
+   * - Gain at 1.75 kHz
+     - 0.8 Vpp out
+     - -0.169 dB
+     - -0.166 dB
+     - -0.164 dB
+     - design -0.193 dB +/- 0.6 dB
+     - extracted, tone
+   * - Gain at DC
+     -
+     - -0.598 dB
+     - -0.598 dB
+     - -0.595 dB
+     -
+     - model
+   * - Passband ripple
+     - DC to 3.4 kHz
+     - 0.610 dB
+     - 0.566 dB
+     - 0.573 dB
+     - 0.7 dB max
+     - model
+   * - Loss at 4.7 kHz
+     -
+     - 44.97 dB (transistors), 44.98 dB (model)
+     - 44.98 dB
+     - 44.99 dB
+     - 38 dB min
+     - extracted (stopband, tt), model
+   * - Loss at 7 kHz
+     -
+     - 81.9 dB
+     - 81.9 dB
+     - 81.9 dB
+     -
+     - model
+   * - Output noise, 300 Hz to 3.4 kHz
+     - estimate
+     - 846 uV rms
+     - 818 uV rms
+     - 892 uV rms
+     - 400 uV rms max (not met)
+     - model (OTA .noise and kT/C)
+   * - THD at 1.75 kHz
+     - 0.8 Vpp out
+     - -70.4 dBc
+     - -72.2 dBc
+     - -74.7 dBc
+     - -50 dBc max (at tt)
+     - extracted, tone
+   * - DC offset at vout
+     -
+     - 0.70 mV
+     - 0.71 mV
+     - 1.38 mV
+     -
+     - extracted, tone (no mismatch)
+   * - Supply current
+     - clocked at 56 kHz
+     - 33.3 uA
+     - 29.5 uA
+     - 39.7 uA
+     - 40 uA max (at tt)
+     - extracted, tone
+   * - OTA phase margin, worst of 16 loops
+     - largest switched load
+     - 98.3 deg
+     - 108.0 deg
+     - 92.4 deg
+     - 55 deg min
+     - schematic, loop
+   * - Bias start-up after the supply ramp
+     - 1 us and 1 ms ramps
+     - 1.48 us
+     - 1.52 us
+     - 1.45 us
+     - 100 us max
+     - schematic, startup
+   * - Comparator trip, vout - vth
+     - rising and falling
+     - -0.48 to +0.44 mV
+     - -0.37 to +0.34 mV
+     - -0.46 to +0.46 mV
+     - +/- 15 mV
+     - schematic, comparator
+   * - Self-test duration
+     - test rising to done
+     - 7.494 ms
+     -
+     -
+     - 15 ms max
+     - extracted, selftest
+   * - Self-test result, good part
+     -
+     - pass
+     - pass (model)
+     - pass (model)
+     - pass
+     - extracted at tt, model at every corner
+   * - Model gain less transistor gain
+     - 1.75 kHz, same stimulus
+     - +0.0016 dB
+     -
+     -
+     - +/- 0.3 dB
+     - agree
+
+The output noise is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in transient. It folds each OTA's .noise to vout through its noise gain and adds the
+kT/C of every switched capacitor. The OTAs give most of it (848 uV at fast_hot against 319 uV of
+kT/C), so the filter misses its 400 uV limit at every corner. This is the block's one open row (see
+Open items).
+
+The curves below are drawn by ``doc/plots.tcl`` (``make plots``) from the same CI run. The
+frequency response is the model's at each corner, with the transistors' measured points (gain at
+1.75 kHz at each corner, loss at 4.7 kHz at tt) on it.
+
+.. image:: response.png
+
+.. image:: passband.png
+
+.. image:: thd_noise.png
+
+Self-test
+---------
+
+A rising edge on test, taken through a two-stage synchroniser, starts the sequence. The sequencer
+asserts test_en, so the input multiplexer disconnects vin and feeds a square wave between vcm and
+vtst. The comparator is strobed once a clock period while cmp_en is asserted, in the half period
+in which vout holds, and the sequencer counts the decisions above vth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Tone
+     - Clock periods
+     - Time
+     - Rule
+   * - settle A
+     - fs/32 (1.75 kHz)
+     - 160
+     - 2.86 ms
+     -
+   * - judge A
+     - fs/32
+     - 64
+     - 1.14 ms
+     - at least 8 decisions above vth
+   * - settle B
+     - fs/8 (7 kHz)
+     - 128
+     - 2.29 ms
+     - comparator latch cleared in its last period
+   * - judge B
+     - fs/8
+     - 64
+     - 1.14 ms
+     - no decision above vth
+
+done rises 419 clock periods (7.49 ms) after the first clock edge that follows test. pass is
+asserted with done when both judges hold. Both stay until the next start or reset, test_en drops
+and the input returns to vin. Edges on test during a run are ignored, and rst_n low clears pass and
+done. In the transistor run at tt, the 8th highest strobe of judge A lay 106.2 mV above vth
+(22 of 64 above it), and the highest strobe of judge B lay 123.5 mV below vth. The comparator's
+trip point stays within 5.2 mV over five mismatch samples, but the OTAs' offsets move vout by about
+75 mV rms, which costs yield (see Open items). Hold test low while rst_n is low.
+
+.. image:: selftest.png
+
+Integration
+-----------
+
+Views delivered:
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+   * - Leaf cells (ota, tgate, clock_gen, bias, comparator)
+     - xschem schematics in ``cells/``, netlisted by ``make netlists``
+   * - Sections, switch sets, input multiplexer, top level (``jorvaf``)
+     - SPICE in ``spice/``; the capacitor banks are generated by ``design/synth.tcl``
+   * - Layout of the core (biquad_ppf)
+     - Magic Tcl in ``layout/biquad_ppf.tcl``, built by ``make layout``; 76,155 um2, picture in
+       ``biquad_ppf_layout.png``
+   * - Real-number model
+     - SystemVerilog in ``model/``, top module ``jorvaf_model``, runs in Icarus Verilog 13
+   * - Sequencer
+     - SystemVerilog in ``rtl/sequencer.sv``; ORFS flow on sky130_fd_sc_hd in ``flow/``
+
+.. image:: biquad_ppf_layout.png
+
+The picture of the core is drawn from the GDS of ``make layout`` by ``layout/plot.py``
+(``make layout-png``). The other sections, the bias, the phase generator and the comparator are not
+drawn yet, so the block's final area is open, and only the core's layout is extracted in the
+results above. The routed sequencer has 273 cells and 2,350 um2 of cell area.
+
+To simulate, ``make`` builds the netlists and runs the whole filter at tt. The SPICE top level
+``jorvaf`` has the ports ``vin vout vcm vtst vth clk test_en test_level cmp_en cmp_clr decision vdd
+vss``. ``benches/tone.sp`` and ``benches/selftest.sp`` show a complete bench, the latter with the
+sequencer co-simulated in Icarus through d_cosim. Transient decks should start every OTA input and
+output at vcm by .ic, because a railed start takes milliseconds to recover. ``signoff sim
+signoff/jorvaf.toml BENCH --corner CORNER`` runs one bench. The model is driven the same way as the
+transistors, by reals on vin, vtst and vth and the sequencer's four outputs. Its parameter file is
+written by ``model/characterise.tcl`` from simulations at the chosen corner.
+
+Open items
+----------
+
+- Output noise is not met. The estimate is 818 to 892 uV rms against 400 uV, and the OTAs set it.
+  The change that is left is F-type damping in biquad1 and biquad3 with a quieter OTA mirror,
+  which changes the capacitor set. The estimate also leaves out a small term of each OTA's own
+  output noise (1 to 7%), so it can only read low.
+- Self-test yield. The OTAs' offsets move the DC level of vout by about 75 mV rms, against judge
+  margins of about 102 mV and 126 mV at tt, so the self-test fails about one good part in eight
+  (86 of 99 model samples passed, ``make yield``). The same damping change cuts biquad3's offset
+  gain from 29.7 to 3.9.
+- Only the core (biquad_ppf) is drawn. The other sections, the bias, the phase generator, the
+  input multiplexer and the comparator have no layout yet, so the block's area and its full
+  extracted figures are open.
+- The synthesis counts a charge loss of 0.14% in the drawn core (C, K1 and A), fitted from the
+  core's extracted transient at tt. It must be fitted again whenever the OTA or the core's layout
+  changes.
+- The core's input couples 128 fF into the bottom plates of A and Cs. It is harmless while the
+  input moves only in p1, but it should be routed away or shielded when the core is drawn again.
+- test must be held low while rst_n is low. A test pin that is high when reset is released is
+  taken as a rising edge and starts a run.
+- Supply current reached 39.9 uA with ss devices and low resistors at 1.62 V (a crossing outside
+  the three corners, ``doc/records.rst``), close to the 40 uA that the specification sets at tt.

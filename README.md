@@ -30,61 +30,77 @@ chip.
 ## Results
 
 Every figure below comes from one `.ci/run` (`make check`) on a clean clone with an empty HOME,
-which ran `signoff run` on both configurations. `signoff/jorvaf.toml` ended SIGNOFF OPEN: every row
-on transistors was met at every corner, and the rows whose bench is not built yet (the model, the
-agreement bench, the sequencer's bench and flow) stand in `signoff/pending`. `signoff/biquad_ppf.toml`
-ended SIGNOFF PASS. Sources: "extracted" means the whole filter with the drawn core's extracted
-netlist (C only) and the other sections on the schematic with junction areas and estimated wire
-loads; "schematic" means a block bench without the core. The margin is the distance to the limit
-at the worst corner.
+which ran `signoff run` on both configurations at commit e3b4372. `signoff/jorvaf.toml` ended
+SIGNOFF OPEN: every row was met except output_noise, which stands in `signoff/pending` with its
+reason. `signoff/biquad_ppf.toml` ended SIGNOFF PASS. Sources: "extracted" means the whole filter
+with the drawn core's extracted netlist (C only) and the other sections on the schematic with
+junction areas and estimated wire loads; "schematic" means a block bench without the core; "model"
+means the real-number SystemVerilog model, whose plain sections take their banks and OTAs from
+schematic simulations at the run's corner and sample and whose core is fitted to a transient of
+the extracted core in the same run; "RTL" and "routed" are the sequencer's bench and flow. The
+margin is the distance to the limit at the worst corner.
 
 | row | limit | tt / slow_cold / fast_hot | margin | source, bench |
 |---|---|---|---|---|
-| gain_1k75 (gain at 1.75 kHz less its design value) | within 0.6 dB | +0.032 / +0.037 / +0.034 dB | 0.563 dB | extracted, `tone` |
-| stopband_tt (loss at 4.7 kHz) | at least 38 dB | 45.04 dB (tt only) | 7.04 dB | extracted, `stopband` |
+| gain_1k75 (gain at 1.75 kHz less its design value) | within 0.6 dB | +0.024 / +0.027 / +0.029 dB | 0.571 dB | extracted, `tone` |
+| stopband_tt (loss at 4.7 kHz) | at least 38 dB | 44.97 dB (tt only) | 6.97 dB | extracted, `stopband` |
 | supply_current | at most 40 uA | 33.34 uA (tt only; 29.47 and 39.71 uA at slow_cold and fast_hot) | 6.66 uA | extracted, `tone` |
-| thd_1k75 (stretch, gated at tt) | at most -50 dBc | -72.7 / -67.8 / -66.5 dBc | 16.5 dB | extracted, `tone` |
-| phase_margin (8 OTAs, both phases) | at least 55 deg | 98.2 / 107.9 / 92.3 deg | 37.3 deg | schematic, `loop` |
+| thd_1k75 (stretch, gated at tt) | at most -50 dBc | -70.4 / -72.2 / -74.7 dBc | 20.4 dB | extracted, `tone` |
+| phase_margin (8 OTAs, both phases) | at least 55 deg | 98.3 / 108.0 / 92.4 deg | 37.4 deg | schematic, `loop` |
 | bias_startup (1 us and 1 ms ramps) | at most 100 us | 1.48 / 1.52 / 1.45 us | 98.5 us | schematic, `startup` |
 | bias_startup_mismatch (5 samples, tt) | at most 100 us | 1.60 us (sample 2) | 98.4 us | schematic, `startup` |
 | comparator_trip (project's own row) | within 15 mV | -0.48 to +0.44 / -0.37 to +0.34 / -0.46 to +0.46 mV | 14.5 mV | schematic, `comparator` |
 | comparator_trip_mismatch (5 samples, tt) | within 15 mV | -1.82 to +5.14 mV | 9.9 mV | schematic, `comparator` |
 | selftest_transistors | pass = 1 | 1 (tt only) | | extracted, `selftest` with the sequencer RTL through d_cosim |
-| selftest_time | at most 15 ms | 7.49 ms, 419 clock periods (tt only) | 7.51 ms | extracted, `selftest` |
-| section_gain_1k75 (the core alone, `signoff/biquad_ppf.toml`) | within 0.6 dB | +0.0068 / +0.0041 / +0.0058 dB | 0.593 dB | extracted core alone, `section` |
+| selftest_time | at most 15 ms | 7.494 ms, 419 clock periods (tt only) | 7.51 ms | extracted, `selftest` |
+| attenuation_4k7 | at least 38 dB | 44.975 / 44.975 / 44.989 dB | 6.97 dB | model, `model` |
+| attenuation_4k7_stretch | at least 43 dB | as above | 1.97 dB | model, `model` |
+| passband_ripple | at most 0.7 dB | 0.610 / 0.566 / 0.573 dB | 0.090 dB | model, `model` |
+| output_noise (estimate) | at most 400 uV | **846 / 818 / 892 uV, unmet** | -492 uV | model, `model` (OTA .noise and kT/C) |
+| selftest_model | pass = 1 | 1 / 1 / 1 | | model with the sequencer RTL, `model` |
+| selftest_model_mismatch (5 samples, tt) | pass = 1 | 1 in every sample | | model, `model` |
+| model_agreement (tt) | within 0.3 dB | +0.0016 dB (model -0.1670, transistors -0.1686) | 0.298 dB | model against extracted, `agree` |
+| sequencer_bench | 0 failures | 0 (10 cases, 30,030 checks) | | RTL around the model, `sequencer` |
+| sequencer_reset | 0 unknowns | 0 | | RTL in Icarus, `sequencer` |
+| sequencer_setup (slow and fast, 5% derate) | at least 0 ns | 8033.5 ns at 56 kHz (6.79 ns at a 20 ns clock) | 8033.5 ns | routed, `flow` |
+| sequencer_hold | at least 0 ns | 0.106 ns (fast; 0.322 ns slow) | 0.106 ns | routed, `flow` |
+| sequencer_route | 0 violations | 0 | | routed, `flow` |
+| section_gain_1k75 (the core alone, `signoff/biquad_ppf.toml`) | within 0.6 dB | -0.0007 / -0.0034 / -0.0008 dB | 0.597 dB | extracted core alone, `section` |
 
-In the self-test at tt, judge A counted 22 of 64 decisions above vth, and its 8th highest strobe
-sat 109.1 mV above vth; judge B counted none, with its highest strobe 122.5 mV below vth. The
-drawn core has zero DRC errors (KLayout and Magic), matches its schematic (283 devices, 14 ports)
-and covers 76,155 um2, with 5,401 fF of extracted wiring capacitance. Its picture is
-`doc/biquad_ppf_layout.png`. The planted faults were caught: `ota_cc_fifth` (the OTA's Miller
-capacitor at a fifth) by `phase_margin`, and `ppf_triple_mirror` (a group of core units wired to
-the wrong capacitor in the layout script) by LVS.
+The output noise is the one open row. Its estimate folds each OTA's .noise to vout and adds the
+kT/C of every switched capacitor, because ngspice has no periodic noise analysis. The OTAs give
+801 to 835 uV of it and kT/C 241 to 314 uV. The sizing attempts and the change that is left
+(F-type damping in biquad1 and biquad3 with a quieter OTA mirror) are in `doc/failures.rst`.
 
-The rows on the model come from `signoff sim signoff/jorvaf.toml model` and `... agree` runs on
-this branch, not from the CI run above. The model's plain sections take their banks and OTAs from
-schematic simulations at the run's corner, and its core is fitted to a transient of the extracted
-core. Its loss at 4.7 kHz is 45.06, 45.05 and 45.07 dB at tt, slow_cold and fast_hot. Its passband
-ripple is 0.709, 0.666 and 0.677 dB, which misses the 0.7 dB limit at tt because the drawn core
-peaks higher than designed (`doc/records.rst`, `signoff/pending`). The output noise
-estimate is 859, 830 and 905 uV rms against the 400 uV limit, set by the OTAs and not by kT/C
-(`doc/failures.rst`). The self-test on the model passes at every corner and in the five mismatch
-samples, but in only 88 of 99 samples of the longer `make yield` record, because the OTAs'
-offsets move vout by 71 mV rms. At tt the model's gain at 1.75 kHz lies 0.0003 dB above that of
-the transistors (-0.0991 against -0.0994 dB). The
-crossings, the mismatch samples of the whole filter, the phase generator's timing and the
-model's records are in `doc/records.rst`.
+In the self-test on transistors at tt, judge A counted 22 of 64 decisions above vth, with its 8th highest strobe 106.2 mV above vth, and judge B counted none, with its highest strobe 123.5 mV below vth. On the model the nominal margins are 102 and
+126 mV at tt and 75 and 155 mV at fast_hot, and the smallest margin in the five mismatch samples is
+0.5 mV (judge A with 9 decisions where 8 are needed). Over 100 mismatch samples of the model
+(`make yield`) the self-test fails 13 of 99 good parts, because the OTAs' offsets move vout by
+about 75 mV rms (`doc/records.rst`, review case V6). The model agrees with the transistors within
+0.007 dB at 3294 Hz, near the last ripple peak (`make edge`).
 
-The design values come from the synthesis (`design/report.txt`, rounded counts with 75 dB OTAs, no
-simulation): -0.132 dB at 1.75 kHz, 0.528 dB of ripple, 45.03 dB of loss at 4.7 kHz and 82.0 dB at
-7 kHz, with 1316 capacitor units, and 1.407 dB for biquad_ppf alone at 1.75 kHz. Its kT/C estimate
-is 318.5 uV rms at fast_hot, 300 Hz to 3.4 kHz.
+The drawn core has zero DRC errors (KLayout and Magic), matches its schematic and covers
+76,155 um2, with 5,401 fF of extracted wiring capacitance. Its picture is
+`doc/biquad_ppf_layout.png`. The routed sequencer has 273 cells and 2,350 um2 of cell area on
+sky130_fd_sc_hd. The planted faults were caught: `ota_cc_fifth` (the OTA's Miller capacitor at a
+fifth) by `phase_margin`, `biquad1_k1_transposed` (a digit swap in the capacitor table) by
+`attenuation_4k7`, `cmp_clr_late` (the comparator latch cleared a cycle late) by
+`sequencer_bench`, and `ppf_triple_mirror` (a group of core units wired to the wrong capacitor in
+the layout script) by LVS. The crossings, the mismatch samples of the whole filter, the phase
+generator's timing and the model's records are in `doc/records.rst`. The datasheet for the SoC
+team is `doc/datasheet.rst`.
+
+The design values come from the synthesis (`design/report.txt`, rounded counts with 75 dB OTAs and
+the drawn core's charge loss, no simulation): -0.193 dB at 1.75 kHz, 0.548 dB of ripple, 45.00 dB
+of loss at 4.7 kHz and 81.9 dB at 7 kHz, with 1306 capacitor units, and 1.366 dB for biquad_ppf
+alone at 1.75 kHz. Its kT/C estimate is 316.0 uV rms at fast_hot, 300 Hz to 3.4 kHz.
 
 ## Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and the Icarus d_cosim
-interface, xschem, Magic, Icarus Verilog, Tcl 8.6 with tcllib, and `signoff`, the sign-off command of
-this machine (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+interface, xschem, Magic, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, and `signoff`, the sign-off command of this machine
+(`signoff help`). `make plots` also needs gnuplot, which CI does not use. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 | command | what it does |
@@ -99,6 +115,7 @@ off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 | `make response` | the model bench at each corner, keeping the model's response from DC to 28 kHz in `build/records/response_CORNER.csv`, outside sign-off |
 | `make yield` | the self-test on the model over 100 fixed-seed mismatch samples at tt (`benches/records.toml`), outside sign-off |
 | `make edge` | the model and the transistors on one stimulus at fs/17 (3294 Hz), near the passband's last peak, outside sign-off |
+| `make plots` | the datasheet's curves from a finished `signoff run signoff/jorvaf.toml` (`RUN=` its folder, `LABEL=` the run's name) |
 
 ## Repository
 
@@ -107,31 +124,37 @@ off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 | design/ | synthesis script (`synth.tcl`), its specification file and its generated capacitor table, loads, report and design values |
 | cells/ | xschem leaf cells: ota, tgate, clock_gen, bias, comparator |
 | spice/ | sections, switch sets, input_mux, top level, generated capacitor banks |
-| rtl/ | self-test sequencer |
+| rtl/ | self-test sequencer, its self-checking bench around the model and the bench's script |
+| flow/ | ORFS configuration, constraints and the flow script of the sequencer on sky130_fd_sc_hd |
 | model/ | real-number SystemVerilog model, its testbenches (`model/tb`), the characterisation that feeds it, and the model, agree and record benches |
 | benches/ | ngspice decks and their Tcl measurement scripts |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | tcltest suites, test inputs (cases/), planted faults (faults/) |
 | layout/ | Magic script of the drawn core and its picture script |
-| doc/ | design review, design failures, records outside sign-off, layout picture |
+| doc/ | datasheet and its plot script, design review, design failures, records outside sign-off, layout picture |
 
 ## Run time
 
 Each ngspice run is single-threaded, and signoff runs them side by side. The times below are the
-elapsed time of each run in the CI run above, from the deck's creation to the last write of its
-`run.log`, which stands for its CPU time on a core of its own.
+elapsed time of each run in the CI run above, from the creation of the run's deck or command to
+the last write of its log, which stands for its CPU time on a core of its own. The flow runs ORFS
+on every core for its own part.
 
 | bench | runs | time per run |
 |---|---|---|
-| tone | tt, slow_cold, fast_hot | 298, 287, 283 s |
-| stopband | tt | 317 s |
-| selftest | tt | 1514 s |
-| comparator | three corners and five mismatch samples at tt | 105 to 115 s |
-| loop | tt, slow_cold, fast_hot | 9 to 14 s |
-| startup | tt, slow_cold, fast_hot, five mismatch samples | 2 to 4 s |
-| section (`signoff/biquad_ppf.toml`) | tt, slow_cold, fast_hot | 125 to 127 s |
+| tone | tt, slow_cold, fast_hot | 301, 289, 288 s |
+| stopband | tt | 306 s |
+| selftest | tt | 1308 s |
+| comparator | three corners and five mismatch samples at tt | 93 to 101 s |
+| loop | tt, slow_cold, fast_hot | 9 to 13 s |
+| startup | tt, slow_cold, fast_hot, five mismatch samples | 2 to 3 s |
+| model | three corners and five mismatch samples at tt | 148 to 163 s (characterisation about 140 s, of which the comparator bench about 100 s; Icarus under 3 s) |
+| agree | tt | 392 s |
+| sequencer | once | 1 s |
+| flow | once | 98 s |
+| section (`signoff/biquad_ppf.toml`) | tt, slow_cold, fast_hot | 129 to 143 s |
 
-The whole of CI (`.ci/run`, package installation included) took 1809 s of wall time on 8 cores.
+The whole of CI (`.ci/run`, package installation included) took 2479 s (41 min 19 s) of wall time on 8 cores.
 The self-test sets its length: it keeps a 1 us step ceiling for the co-simulation and a breakpoint
-before every comparator strobe (see `doc/failures.rst`). The tcltests end in 97 passed and 0
-failed, with one listed miss (synth-order-3, `tests/misses`).
+before every comparator strobe (see `doc/failures.rst`). The planted faults took 316 s (ota_cc_fifth, biquad1_k1_transposed and cmp_clr_late, each rerunning its row at every corner). The
+tcltests end in 218 passed and 0 failed, with one listed miss (synth-order-3, `tests/misses`).
