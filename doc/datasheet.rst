@@ -6,16 +6,18 @@ Eighth-order 0.5 dB Chebyshev switched-capacitor low-pass filter, SKY130, 1.8 V,
 Description
 -----------
 
-Jorvaf band-limits the voice pickup ahead of an 8 kS/s codec. It passes 0 to 3.4 kHz within
-0.5 dB and rejects 4.7 kHz and above by at least 38 dB. The filter is clocked at 56 kHz and draws
-about 33 uA from one 1.8 V supply. A self-test started by one pin checks the passband and the
-stopband with the filter's own comparator in 7.49 ms and reports a pass bit.
+Jorvaf band-limits the voice pickup ahead of an 8 kS/s codec. It passes 0 to 3.4 kHz with at
+most 0.61 dB of ripple and rejects 4.7 kHz by 44.97 dB (model, worst corner). The filter is
+clocked at 56 kHz and draws 33.3 uA from one 1.8 V supply at tt. A self-test started by one pin
+checks the passband and the stopband with the filter's own comparator in 7.49 ms and reports a
+pass bit. The current and the self-test time come from the transistors with the extracted core.
+Every figure is from the CI run of the table below.
 
 The filter is four cascaded stray-insensitive two-integrator biquads. Each section's zeros sit at
 half the clock rate, formed by its input capacitors, so the response falls steeply above 4 kHz and
 has a deep notch at 28 kHz. The last section (Q 11.5) uses partial positive feedback around its
 second integrator, and it is the drawn core of the block. Every capacitor is a whole count of one
-5 um by 5 um MIM unit, 1316 units in all. The OTAs are single-ended Miller two-stage amplifiers
+5 um by 5 um MIM unit, 1306 units in all. The OTAs are single-ended Miller two-stage amplifiers
 referred to the mid-rail input vcm.
 
 .. code-block:: text

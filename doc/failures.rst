@@ -261,3 +261,10 @@ within one Verilog tick, and the sequencer's 1 ps precision made every tick far 
 retraction. Fix: rtl/sequencer.sv runs on 10 ns ticks (``timescale 10ns / 10ns``). The logic has
 no delays and every event follows a 17.86 us clock, so the coarser tick changes no decision, and a
 short co-simulation of the sequencer alone gave the same tone timing on both precisions.
+
+A case on a string stopped the sequencer bench in Icarus
+--------------------------------------------------------
+
+The first sequencer bench chose its faulty filter with a ``case`` on a ``string``. Icarus 13
+compiled it and then stopped at run time ("%load/v error: Net arg not a signal"). Fix: the bench
+chooses with an if/else chain.

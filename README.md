@@ -8,7 +8,7 @@ production tester runs in under 15 ms. It is delivered as a hard block.
 The filter is four cascaded stray-insensitive two-integrator biquads with single-ended Miller OTAs
 referred to vcm. The highest-Q section (Q 11.5) uses partial positive feedback around its second
 integrator, and it is drawn: `layout/biquad_ppf.tcl` places its two OTAs, its 20 switches and a
-common-centroid array of 219 MIM units in Magic, and every whole-filter bench simulates its extracted
+common-centroid array of 218 MIM units in Magic, and every whole-filter bench simulates its extracted
 netlist. A SystemVerilog sequencer runs the self-test through an input multiplexer and a StrongARM
 comparator, whose inputs see matched 10 kohm and 0.5 pF networks and whose threshold is decoupled on
 chip.
