@@ -9,7 +9,8 @@ JOBS := $(shell nproc)
 
 .PHONY: all synth banks synth-check netlists rtl loop-deck layout layout-png plots check tests signoff characterise noise crossings mismatch response yield edge clean
 
-all: synth netlists rtl
+# the whole-filter benches simulate the drawn core's extracted netlist, so the layout comes first
+all: synth netlists rtl layout
 	signoff sim signoff/jorvaf.toml tone --corner tt
 	signoff sim signoff/jorvaf.toml stopband --corner tt
 
