@@ -1,4 +1,4 @@
-// Plain E-type section: two integrators updated by charge conservation at the end of every p1.
+// Plain section, damped E or F type: two integrators updated by charge conservation at the end of every p1.
 `timescale 1ns / 1ps
 
 module biquad (
@@ -7,7 +7,7 @@ module biquad (
     input  real  vcm,
     input  real  vdd,
     input  real  d, c, e, k1,          // first integrator banks (F)
-    input  real  b, a, k2,             // second integrator banks (F)
+    input  real  b, a, k2, cs,         // second integrator banks (F); e or cs is zero
     input  real  gain1, gain2,         // OTA DC gain (V/V)
     input  real  offset1, offset2,     // OTA input offset (V)
     input  real  ugf1, ugf2,           // OTA unity-gain frequency under its load (Hz)
@@ -68,12 +68,13 @@ module biquad (
             g2 = 1.0 / gain2;
             alpha1 = d * (1.0 + g1) + (c + e + k1) * g1;
             beta1 = d * (1.0 + g1);
-            alpha2 = b * (1.0 + g2) + (a + k2) * g2;
+            alpha2 = (b + cs) * (1.0 + g2) + (a + k2) * g2;
             beta2 = b * (1.0 + g2) + k2 * g2;
 
             // second integrator first, it takes V1 from the last p2
-            v2_target = (beta2 * v2 + a * v1 - k2 * (x - x_last) + a * offset2) / alpha2;
-            v2_now = clamp(settle(v2, v2_target, ugf2, b / (b + a + k2)));
+            // F damping: cs sits across the second OTA in p1 and is emptied in p2
+            v2_target = (beta2 * v2 + a * v1 - k2 * (x - x_last) + (a + cs) * offset2) / alpha2;
+            v2_now = clamp(settle(v2, v2_target, ugf2, (b + cs) / (b + cs + a + k2)));
 
             v1_target = (beta1 * v1 + e * v2 - c * v2_now - k1 * x + (c + e + k1) * offset1) / alpha1;
             v1_now = clamp(settle(v1, v1_target, ugf1, d / (d + c + e + k1)));

@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval characterise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable sections {biquad1 biquad2 biquad3}
-    variable banks {d c e k1 b a k2}
+    variable banks {d c e k1 b a k2 cs}
     variable bank_frequency 10e3
 
     # CORE TRANSIENT
@@ -187,28 +187,54 @@ proc characterise::unit_bank {prefix top bottom units} {
 
 # CAPACITOR BANKS
 
-proc characterise::bank_deck {header} {
+# Banks of each plain section in the capacitor table, as {index {bank units ...} ...}. A section
+# is damped E or F type, so one of e and cs has no units and is not built.
+proc characterise::built_banks {} {
     variable root
     variable sections
     variable banks
+    set table [synth::read_captable [file join $root design captable.csv]]
+    set out {}
+    set index 0
+    foreach cell $sections {
+        incr index
+        set section [lsearch -inline -index 1 $table $cell]
+        if {$section eq ""} { fail "design/captable.csv has no $cell" }
+        set built {}
+        foreach bank $banks {
+            set units [synth::cap [dict get $section caps] [dict get {d D c C e E k1 K1 b B a A k2 K2 cs Cs} $bank]]
+            if {$units > 0} { lappend built $bank $units }
+        }
+        foreach bank {d c k1 b a k2} {
+            if {![dict exists $built $bank]} { fail "$cell has no $bank bank in design/captable.csv" }
+        }
+        if {[dict exists $built e] == [dict exists $built cs]} {
+            fail "$cell must have exactly one damping bank, e or cs, in design/captable.csv"
+        }
+        lappend out $index $built
+    }
+    return $out
+}
+
+proc characterise::bank_deck {header} {
+    variable root
+    variable sections
     variable bank_frequency
+    set built [built_banks]
     set out [list "Jorvaf characterisation: capacitor banks of the plain sections"]
     lappend out ".include $header" ".include [file join $root spice banks.spice]" ".option num_threads=1" ""
     lappend out "* every bank from one 1 V source, its current read into a grounded bottom plate"
     lappend out "vdrive drive 0 dc 0 ac 1"
-    set index 0
-    foreach cell $sections {
-        incr index
-        foreach bank $banks {
+    dict for {index banks} $built {
+        set cell [lindex $sections [expr {$index - 1}]]
+        foreach bank [dict keys $banks] {
             set name s${index}_$bank
             lappend out "x$name drive bottom_$name ${cell}_$bank" "v$name bottom_$name 0 dc 0"
         }
     }
     lappend out "" ".control" "ac lin 1 $bank_frequency $bank_frequency"
-    set index 0
-    foreach cell $sections {
-        incr index
-        foreach bank $banks {
+    dict for {index banks} $built {
+        foreach bank [dict keys $banks] {
             set name s${index}_$bank
             lappend out "let $name = imag(i(v$name)) / (2 * pi * $bank_frequency)" "print $name"
         }
@@ -217,13 +243,21 @@ proc characterise::bank_deck {header} {
     return "[join $out \n]\n"
 }
 
+# Every bank of the three plain sections; the damping bank that is not built reads 0
 proc characterise::banks {dir header} {
     variable banks
+    set built [built_banks]
     set expected {}
-    foreach index {1 2 3} {
-        foreach bank $banks { lappend expected s${index}_$bank }
+    dict for {index present} $built {
+        foreach bank [dict keys $present] { lappend expected s${index}_$bank }
     }
-    echoed [ngspice $dir banks [bank_deck $header]] [file join $dir banks.log] $expected
+    set values [echoed [ngspice $dir banks [bank_deck $header]] [file join $dir banks.log] $expected]
+    dict for {index present} $built {
+        foreach bank $banks {
+            if {![dict exists $present $bank]} { dict set values s${index}_$bank 0.0 }
+        }
+    }
+    return $values
 }
 
 # OTAS
@@ -668,21 +702,20 @@ proc characterise::noise {dir} {
 # Every unit of the plain sections' banks, at any corner and sample, lies between the kit's cap
 # low and cap high values, and the units of one run agree within 3%
 proc characterise::check_banks {values} {
-    variable root
-    variable banks
-    set sections [synth::read_captable [file join $root design captable.csv]]
     set per_unit {}
-    set index 0
-    foreach section [lrange $sections 0 2] {
-        incr index
-        foreach bank $banks {
-            set units [dict get $section caps [string toupper $bank]]
+    dict for {index built} [built_banks] {
+        foreach {bank units} $built {
             set value [dict get $values s${index}_$bank]
             set unit [expr {$value / $units}]
             if {$unit < 40e-15 || $unit > 70e-15} {
                 fail [format "s%d_%s is %.4g F for %d units, %.2f fF a unit" $index $bank $value $units [expr {1e15 * $unit}]]
             }
             lappend per_unit $unit
+        }
+        foreach bank {e cs} {
+            if {![dict exists $built $bank] && [dict get $values s${index}_$bank] != 0.0} {
+                fail "s${index}_$bank is [dict get $values s${index}_$bank] F for a bank that is not built"
+            }
         }
     }
     set sorted [lsort -real $per_unit]

@@ -15,14 +15,14 @@ module jorvaf_model (
 );
 
     // PARAMETER FILE
-    localparam int COUNT = 51;
+    localparam int COUNT = 54;
 
     string names [COUNT];
     real   values [COUNT];
     bit    given [COUNT];
 
     real vdd, vcm, seed, comparator_trip;
-    real d [1:3], c [1:3], e [1:3], k1 [1:3], b [1:3], a [1:3], k2 [1:3];
+    real d [1:3], c [1:3], e [1:3], k1 [1:3], b [1:3], a [1:3], k2 [1:3], cs [1:3];
     real gain1 [1:3], gain2 [1:3], offset1 [1:3], offset2 [1:3], ugf1 [1:3], ugf2 [1:3];
     real v1_hold, v1_out, v1_in, v1_bias, out_hold, out_v1, out_step, out_bias;
 
@@ -38,9 +38,9 @@ module jorvaf_model (
 
     task automatic name_list();
         int n;
-        string banks [7];
+        string banks [8];
         string otas [6];
-        banks = '{"d", "c", "e", "k1", "b", "a", "k2"};
+        banks = '{"d", "c", "e", "k1", "b", "a", "k2", "cs"};
         otas = '{"ota1_gain", "ota2_gain", "ota1_offset", "ota2_offset", "ota1_ugf", "ota2_ugf"};
         names[0] = "vdd";
         names[1] = "vcm";
@@ -114,14 +114,17 @@ module jorvaf_model (
             b[s] = param($sformatf("s%0d_b", s));
             a[s] = param($sformatf("s%0d_a", s));
             k2[s] = param($sformatf("s%0d_k2", s));
+            cs[s] = param($sformatf("s%0d_cs", s));
             gain1[s] = param($sformatf("s%0d_ota1_gain", s));
             gain2[s] = param($sformatf("s%0d_ota2_gain", s));
             offset1[s] = param($sformatf("s%0d_ota1_offset", s));
             offset2[s] = param($sformatf("s%0d_ota2_offset", s));
             ugf1[s] = param($sformatf("s%0d_ota1_ugf", s));
             ugf2[s] = param($sformatf("s%0d_ota2_ugf", s));
-            if (d[s] <= 0 || c[s] <= 0 || e[s] <= 0 || k1[s] <= 0 || b[s] <= 0 || a[s] <= 0 || k2[s] <= 0)
+            if (d[s] <= 0 || c[s] <= 0 || k1[s] <= 0 || b[s] <= 0 || a[s] <= 0 || k2[s] <= 0)
                 $fatal(1, "model: section %0d has a bank that is not positive", s);
+            if (e[s] < 0 || cs[s] < 0 || (e[s] > 0) == (cs[s] > 0))
+                $fatal(1, "model: section %0d must have exactly one damping bank, e or cs", s);
             if (gain1[s] <= 1 || gain2[s] <= 1 || ugf1[s] <= 0 || ugf2[s] <= 0)
                 $fatal(1, "model: section %0d has an OTA gain or unity-gain frequency out of range", s);
         end
@@ -144,13 +147,13 @@ module jorvaf_model (
     input_mux mux (.vin, .vtst, .vcm, .test_en, .test_level, .out(fin));
 
     biquad xs1 (.clk, .in(fin), .vcm, .vdd, .d(d[1]), .c(c[1]), .e(e[1]), .k1(k1[1]), .b(b[1]), .a(a[1]),
-        .k2(k2[1]), .gain1(gain1[1]), .gain2(gain2[1]), .offset1(offset1[1]), .offset2(offset2[1]),
+        .k2(k2[1]), .cs(cs[1]), .gain1(gain1[1]), .gain2(gain2[1]), .offset1(offset1[1]), .offset2(offset2[1]),
         .ugf1(ugf1[1]), .ugf2(ugf2[1]), .out(s1));
     biquad xs2 (.clk, .in(s1), .vcm, .vdd, .d(d[2]), .c(c[2]), .e(e[2]), .k1(k1[2]), .b(b[2]), .a(a[2]),
-        .k2(k2[2]), .gain1(gain1[2]), .gain2(gain2[2]), .offset1(offset1[2]), .offset2(offset2[2]),
+        .k2(k2[2]), .cs(cs[2]), .gain1(gain1[2]), .gain2(gain2[2]), .offset1(offset1[2]), .offset2(offset2[2]),
         .ugf1(ugf1[2]), .ugf2(ugf2[2]), .out(s2));
     biquad xs3 (.clk, .in(s2), .vcm, .vdd, .d(d[3]), .c(c[3]), .e(e[3]), .k1(k1[3]), .b(b[3]), .a(a[3]),
-        .k2(k2[3]), .gain1(gain1[3]), .gain2(gain2[3]), .offset1(offset1[3]), .offset2(offset2[3]),
+        .k2(k2[3]), .cs(cs[3]), .gain1(gain1[3]), .gain2(gain2[3]), .offset1(offset1[3]), .offset2(offset2[3]),
         .ugf1(ugf1[3]), .ugf2(ugf2[3]), .out(s3));
     biquad_ppf xs4 (.clk, .in(s3), .vcm, .vdd, .v1_hold, .v1_out, .v1_in, .v1_bias, .out_hold, .out_v1,
         .out_step, .out_bias, .out(vout));

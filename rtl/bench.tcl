@@ -30,10 +30,13 @@ proc sequencer_bench::parameters {spec sections} {
     if {[llength $sections] != 4} { fail "expected four sections, found [llength $sections]" }
     foreach section [lrange $sections 0 2] number {1 2 3} {
         set caps [dict get $section caps]
-        foreach name {d c e k1 b a k2} {
+        foreach name {d c k1 b a k2} {
             set key [string toupper $name]
             if {![dict exists $caps $key]} { fail "[dict get $section cell] has no $key bank" }
-            dict set params s${number}_$name [expr {[dict get $caps $key] * $unit}]
+        }
+        # damped E or F type, so one of e and cs is zero
+        foreach name {d c e k1 b a k2 cs} key {D C E K1 B A K2 Cs} {
+            dict set params s${number}_$name [expr {[synth::cap $caps $key] * $unit}]
         }
         foreach ota {ota1 ota2} {
             dict set params s${number}_${ota}_gain $gain

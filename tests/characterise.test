@@ -153,7 +153,7 @@ test characterise-summary-1 {summary lines of a run} -body {
 test characterise-params-1 {a complete file is read} -body {
     set params [characterise::read_params [file join $cases params_good.txt]]
     list [dict size $params] [dict get $params s2_k1] [dict get $params s4_out_step] [dict get $params seed]
-} -result {51 1.113945e-12 -0.02790 0}
+} -result {54 1.113945e-12 -0.02790 0}
 
 test characterise-params-2 {written and read back unchanged} -body {
     set params [characterise::read_params [file join $cases params_good.txt]]

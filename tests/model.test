@@ -28,8 +28,8 @@ proc ideal_params {{changes {}}} {
     set sections [synth::read_captable [file join $::root design captable.csv]]
     set params [dict create vdd 1.8 vcm 0.9 seed 0]
     foreach index {1 2 3} section [lrange $sections 0 2] {
-        dict for {name units} [dict get $section caps] {
-            dict set params s${index}_[string tolower $name] [expr {$units * $unit}]
+        foreach name {D C E K1 B A K2 Cs} {
+            dict set params s${index}_[string tolower $name] [expr {[synth::cap [dict get $section caps] $name] * $unit}]
         }
         foreach ota {ota1 ota2} {
             dict set params s${index}_${ota}_gain $gain

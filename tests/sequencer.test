@@ -25,7 +25,7 @@ test sequencer-1.1 {bank capacitance is the count times the 5 um unit at 2 fF/um
 test sequencer-1.2 {every name of the parameter file, once} -body {
     set params [sequencer_bench::parameters $spec $sections]
     llength [dict keys $params]
-} -result 51
+} -result 54
 
 test sequencer-1.3 {OTA gain is the design's 75 dB} -body {
     set params [sequencer_bench::parameters $spec $sections]
