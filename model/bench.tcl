@@ -30,6 +30,7 @@ proc model::measure_response {params dir} {
         dict set runs $name [dict get [read_samples $text $impulse_length] vout]
     }
     set h [impulse_response [dict get $runs impulse] [dict get $runs zero] $impulse_height]
+    set offset [output_offset [dict get $runs zero] 64]
 
     set frequencies [grid 0.0 [expr {$fs / 2.0}] $response_step]
     set gains [response $h $frequencies]
@@ -37,7 +38,8 @@ proc model::measure_response {params dir} {
     dict create atten_db [loss_at $frequencies $gains $fstop] \
         ripple_db [ripple $frequencies $gains $fpass $response_step] \
         dc_db [lindex $gains 0] \
-        gain_1k75_db [lindex $gains [lsearch -exact -real $frequencies 1750.0]]
+        gain_1k75_db [lindex $gains [lsearch -exact -real $frequencies 1750.0]] \
+        offset_mv [expr {1e3 * $offset}]
 }
 
 # SELF-TEST
@@ -106,6 +108,7 @@ proc model::bench {} {
     puts [format "ripple_db = %.4f" $ripple_db]
     puts [format "dc_gain_db = %.4f" $dc_db]
     puts [format "gain_1k75_db = %.4f" $gain_1k75_db]
+    puts [format "vout_offset_mv = %.2f" $offset_mv]
 
     # NOISE
     puts "noise: an estimate from 300 Hz to 3.4 kHz from OTA .noise and the kT/C of every switched capacitor (benches/noise.tcl), because ngspice has no periodic noise analysis"

@@ -95,6 +95,17 @@ proc model::read_samples {text count} {
 
 # RESPONSE
 
+# DC offset at vout (V about vcm): the mean of the last samples of the zero-input run, which
+# the OTAs' offsets alone move
+proc model::output_offset {zero count} {
+    if {$count < 1 || [llength $zero] < 2 * $count} {
+        fail "the zero-input run has [llength $zero] samples, fewer than twice the $count averaged"
+    }
+    set sum 0.0
+    foreach value [lrange $zero end-[expr {$count - 1}] end] { set sum [expr {$sum + $value}] }
+    expr {$sum / $count}
+}
+
 # Impulse response from an impulse run and the zero-input run, per volt of impulse
 proc model::impulse_response {impulse zero height} {
     if {[llength $impulse] != [llength $zero] || $height == 0} {

@@ -43,6 +43,7 @@ proc model::yield_sample {} {
     puts [format "yield: characterised in %.1f s" [expr {([clock milliseconds] - $start) / 1e3}]]
 
     set selftest [measure_selftest $path $dir]
+    set response [measure_response $path $dir]
     puts "yield: seed $seed, comparator trip drawn from a normal distribution of [expr {1e3 * $trip_sigma}] mV sigma"
     puts [format "comparator_trip_mv = %.3f" [expr {1e3 * [dict get $params comparator_trip]}]]
     foreach index {1 2 3} {
@@ -50,6 +51,8 @@ proc model::yield_sample {} {
             puts [format "s%d_ota%d_offset_mv = %.3f" $index $ota [expr {1e3 * [dict get $params s${index}_ota${ota}_offset]}]]
         }
     }
+    puts [format "vout_offset_mv = %.2f" [dict get $response offset_mv]]
+    puts [format "ripple_db = %.4f" [dict get $response ripple_db]]
     puts [format "core_v1_bias_mv = %.3f" [expr {1e3 * [dict get $params s4_v1_bias]}]]
     puts [format "core_out_bias_mv = %.3f" [expr {1e3 * [dict get $params s4_out_bias]}]]
     puts [format "selftest_pass = %d" [dict get $selftest pass]]

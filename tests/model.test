@@ -104,6 +104,12 @@ test impulse-subtracts-zero {the zero-input run is subtracted, per volt of impul
 test impulse-length {runs of different length are refused} -body {
     model::impulse_response {0.2 0.15} {0.1 0.1 0.1} 0.1
 } -returnCodes error -match glob -result {*differ in length*}
+test offset-tail-mean {the offset is the mean of the last samples, not the first} {
+    format %.4f [model::output_offset {0.5 0.5 0.01 0.03} 2]
+} 0.0200
+test offset-short {a run shorter than twice the averaged samples is refused} -body {
+    model::output_offset {0.01 0.02 0.03} 2
+} -returnCodes error -match glob -result {*fewer than twice*}
 
 # ICARUS OUTPUT
 test samples-gap {a sample index that skips fails} -body {
@@ -154,8 +160,10 @@ test model-design-values {the model with the design's capacitors gives the synth
 } {1 1 1 1}
 test model-offset-cancels {OTA offsets move the output, not the response} {
     set figures [run_response [ideal_params {s1_ota1_offset 0.005 s3_ota2_offset -0.004 s4_out_bias 0.002}]]
-    near [dict get $figures atten_db] [design_value loss_4k7_db] 0.01
-} 1
+    list [near [dict get $figures atten_db] [design_value loss_4k7_db] 0.01] \
+        [expr {abs([dict get $figures offset_mv]) > 1.0}] \
+        [near [dict get [run_response [ideal_params]] offset_mv] 0.0 0.01]
+} {1 1 1}
 test model-low-gain {a 40 dB OTA in the first section moves the response} {
     set figures [run_response [ideal_params {s1_ota1_gain 100.0 s1_ota2_gain 100.0}]]
     expr {abs([dict get $figures gain_1k75_db] - [design_value gain_1k75_db]) > 0.05}
