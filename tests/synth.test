@@ -16,7 +16,62 @@ proc scratch {} {
     return $dir
 }
 
-# KNOWN BILINEAR ANSWER
+# STAGES
+
+test synth-stages-1 {every stage file opens with one sentence, and the procs that other scripts call exist} -body {
+    set openings {}
+    foreach stage {spec sections noise search report} {
+        set fd [open [file join $root design synth $stage.tcl]]
+        set first [gets $fd]
+        close $fd
+        lappend openings [regexp {^# [A-Z][^.]*\.$} $first]
+    }
+    set missing {}
+    foreach name {read_spec read_captable csv_rows section_coefficients denominator_poles cap unit_farad
+                  noise_points charge_gains band_integral switched_units} {
+        if {[info procs ::synth::$name] eq ""} { lappend missing $name }
+    }
+    list [lsort -unique $openings] $missing [info exists synth::core_loss]
+} -result {1 {} 1}
+
+# SPECIFICATION
+
+# garbled files
+
+foreach {name file message} {
+    missing-key       synth_missing_key.spec        {missing key 'fstop_hz'}
+    text-number       synth_text_number.spec        {'ripple_db' must be a finite number, got 'half'}
+    fpass-above-fstop synth_fpass_above_fstop.spec  {passband edge 5200.0 Hz must lie below the stopband edge}
+    fstop-nyquist     synth_fstop_above_nyquist.spec {must lie below half the clock}
+    negative-ripple   synth_negative_ripple.spec    {'ripple_db' must be positive}
+    order-too-high    synth_order_too_high.spec     {needs order 14, above the maximum}
+    duplicate-key     synth_duplicate_key.spec      {'fs_hz' is given twice}
+    cells-short       synth_cells_short.spec        {needs order 8, but 3 section cells are listed}
+    odd-order         synth_odd_order.spec          {needs odd order 7, which biquads cannot build}
+    atten-huge        synth_atten_huge.spec         {'atten_db' = 4000.0 dB is too large to compute with}
+    ripple-tiny       synth_ripple_tiny.spec        {'ripple_db' = 1e-20 dB is too small to compute with}
+    fs-infinite       synth_fs_infinite.spec        {'fs_hz' must be a finite number, got '1e999'}
+    charge-loss-large synth_charge_loss_large.spec  {core charge loss 0.5 is not a small fraction}
+    charge-loss-negative synth_charge_loss_negative.spec {'core_charge_loss' must not be negative}
+} {
+    test synth-garbled-$name "garbled specification fails: $name, writing nothing" -body {
+        set dir [scratch]
+        set failed [catch {exec [info nameofexecutable] [file join $root design synth.tcl] \
+            -spec [file join $cases $file] -design $dir -spice $dir} output]
+        set files [glob -nocomplain -directory $dir *]
+        file delete -force $dir
+        list $failed [string match "*$message*" $output] [llength $files]
+    } -result {1 1 0}
+}
+
+test synth-garbled-missing-file {a missing specification fails} -body {
+    catch {synth::read_spec [file join $cases synth_no_such_file.spec]} message
+    string match "*cannot read specification*" $message
+} -result 1
+
+# POLES AND SECTIONS
+
+# known bilinear answer
 
 # Second-order Butterworth low-pass at fc/fs = 0.1 (Q = 0.7071), from R. Bristow-Johnson,
 # "Cookbook formulae for audio EQ biquad filter coefficients", LPF: a1 = -1.1430,
@@ -49,7 +104,7 @@ test synth-bilinear-3 {the pole radius of an analog pole on the unit circle maps
     list [near $radius 1.0 1e-12] [near $theta [expr {2.0 * atan(acos(-1.0) * 1000.0 / 56000.0)}] 1e-12]
 } -result {1 1}
 
-# KNOWN BIQUAD
+# known biquad
 
 # a = 0.5, c = 0.4, e = 0.2, k1 = 0.08, k2 = 0.01 give
 # H = -0.01 (1 + 1/z)^2 / (1 - 1.8/z + 0.9/z^2)
@@ -89,15 +144,7 @@ test synth-biquad-4 {finite OTA gain pulls the core radius inwards} -body {
     expr {$radius < 0.9839 && $radius > 0.9830}
 } -result 1
 
-# ROUNDING
-
-# K1 is the smallest, so at m = 2 the others are 2 x/0.14: D 14.29, C 11.86, E 5.14.
-# Floor or ceiling in place of rounding moves C or D and E.
-test synth-round-1 {group rounded with its smallest capacitor at m units} -body {
-    synth::round_group {D 1.0 C 0.83 E 0.36 K1 0.14} 1 2
-} -result {D 14 C 12 E 5 K1 2}
-
-# CORE CHARGE LOSS
+# core charge loss
 # Only a set with Cs (the core) loses charge, and on C, K1 and A alone: the product A C of the
 # middle denominator term falls by the square of what is kept.
 test synth-core-loss "the core's charge loss scales C, K1 and A of a set with Cs only" -body {
@@ -115,40 +162,9 @@ test synth-core-loss "the core's charge loss scales C, K1 and A of a set with Cs
         [expr {$plain_lossy eq $plain_den}] [format %.4f [lindex $core_num 1]]
 } -result {-0.019900 1 -0.7801}
 
-# GARBLED SPECIFICATIONS
+# NOISE
 
-foreach {name file message} {
-    missing-key       synth_missing_key.spec        {missing key 'fstop_hz'}
-    text-number       synth_text_number.spec        {'ripple_db' must be a finite number, got 'half'}
-    fpass-above-fstop synth_fpass_above_fstop.spec  {passband edge 5200.0 Hz must lie below the stopband edge}
-    fstop-nyquist     synth_fstop_above_nyquist.spec {must lie below half the clock}
-    negative-ripple   synth_negative_ripple.spec    {'ripple_db' must be positive}
-    order-too-high    synth_order_too_high.spec     {needs order 14, above the maximum}
-    duplicate-key     synth_duplicate_key.spec      {'fs_hz' is given twice}
-    cells-short       synth_cells_short.spec        {needs order 8, but 3 section cells are listed}
-    odd-order         synth_odd_order.spec          {needs odd order 7, which biquads cannot build}
-    atten-huge        synth_atten_huge.spec         {'atten_db' = 4000.0 dB is too large to compute with}
-    ripple-tiny       synth_ripple_tiny.spec        {'ripple_db' = 1e-20 dB is too small to compute with}
-    fs-infinite       synth_fs_infinite.spec        {'fs_hz' must be a finite number, got '1e999'}
-    charge-loss-large synth_charge_loss_large.spec  {core charge loss 0.5 is not a small fraction}
-    charge-loss-negative synth_charge_loss_negative.spec {'core_charge_loss' must not be negative}
-} {
-    test synth-garbled-$name "garbled specification fails: $name, writing nothing" -body {
-        set dir [scratch]
-        set failed [catch {exec [info nameofexecutable] [file join $root design synth.tcl] \
-            -spec [file join $cases $file] -design $dir -spice $dir} output]
-        set files [glob -nocomplain -directory $dir *]
-        file delete -force $dir
-        list $failed [string match "*$message*" $output] [llength $files]
-    } -result {1 1 0}
-}
-
-test synth-garbled-missing-file {a missing specification fails} -body {
-    catch {synth::read_spec [file join $cases synth_no_such_file.spec]} message
-    string match "*cannot read specification*" $message
-} -result 1
-
-# NOISE AGAINST ORDER
+# noise against order
 
 set spec [synth::read_spec $spec_path]
 set ranking [synth::rank_orders $spec [synth::pole_pairs $spec]]
@@ -176,7 +192,17 @@ test synth-order-3 {rising Q is noisier, with the in-band gains of the architect
         [lmap g $gains expected {5.3 7.6 3.1 1.7 1.8 3.1} { near $g $expected 0.06 }]
 } -result {1 {1 1 1 1 1 1}}
 
-# ROUNDED DESIGN
+# CAPACITOR SEARCH
+
+# rounding
+
+# K1 is the smallest, so at m = 2 the others are 2 x/0.14: D 14.29, C 11.86, E 5.14.
+# Floor or ceiling in place of rounding moves C or D and E.
+test synth-round-1 {group rounded with its smallest capacitor at m units} -body {
+    synth::round_group {D 1.0 C 0.83 E 0.36 K1 0.14} 1 2
+} -result {D 14 C 12 E 5 K1 2}
+
+# rounded design
 
 set design_dir [scratch]
 set run_failed [catch {synth::run $spec_path $design_dir $design_dir} result]
@@ -245,6 +271,8 @@ test synth-kinds-1 {the E, F and positive-feedback cores are compared at the bui
     }
     list [lsort -unique [lmap row $out { lindex $row 0 }]] [lsort -unique [lmap row $out { lrange $row 1 end }]]
 } -result {{E F P} {{1 1 1}}}
+
+# REPORT
 
 test synth-report-1 {report gives the kT/C trade, the three core kinds and the saving against the first cut} -body {
     if {$run_failed} { return "no design: $result" }
