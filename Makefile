@@ -7,7 +7,7 @@ CORNERS := tt slow_cold fast_hot
 CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high
 JOBS := $(shell nproc)
 
-.PHONY: all synth banks synth-check netlists rtl loop-deck layout layout-png plots check tests signoff characterise noise crossings mismatch response yield edge clean
+.PHONY: all synth banks synth-check ota-noise netlists rtl loop-deck layout layout-png plots check tests signoff characterise noise crossings mismatch response yield edge clean
 
 all: synth netlists rtl
 	signoff sim signoff/jorvaf.toml tone --corner tt
@@ -28,6 +28,11 @@ synth-check: synth loop-deck
 
 loop-deck:
 	tclsh benches/loop_deck.tcl
+
+# the OTA noise model that the synthesis reads, fitted to the OTA's .noise at fast_hot
+ota-noise: build/cells/ota.spice build/cells/bias.spice
+	signoff sim benches/characterise.toml ota_noise --corner fast_hot --out build/ota_noise
+	cp build/ota_noise/spec/ota_noise/fast_hot/ota_noise.txt design/ota_noise.txt
 
 # LEAF CELLS
 netlists: $(NETLISTS)
