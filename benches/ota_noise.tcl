@@ -158,6 +158,9 @@ proc ota_noise::text {result} {
         lappend out [format "held_%s = %.6e" $name $value]
     }
     lappend out [format "held_fit_error = %.4f" $worst]
+    lappend out "held_beta_min = [tcl::mathfunc::min {*}$::ota_noise::betas]"
+    lappend out "held_load_min_pf = [tcl::mathfunc::min {*}$::ota_noise::loads_pf]"
+    lappend out "held_load_max_pf = [tcl::mathfunc::max {*}$::ota_noise::loads_pf]"
     lappend out "# input-referred flicker PSD, V^2/Hz: flicker_1k (1000 Hz / f)^flicker_slope"
     lappend out [format "flicker_1k = %.6e" $flicker_1k]
     lappend out [format "flicker_slope = %.4f" $slope]
