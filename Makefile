@@ -22,9 +22,11 @@ synth:
 banks:
 	tclsh design/banks.tcl design/captable.csv spice/banks.spice
 
-# the committed outputs must be what the committed script makes of the committed specification
+# the committed outputs must be what the committed script makes of the committed specification,
+# and each hand-written section netlist must have the form that the capacitor table gives it
 synth-check: synth loop-deck
 	git diff --exit-code -- $(GENERATED) benches/loop.sp
+	tclsh design/section_forms.tcl design/captable.csv spice
 
 loop-deck:
 	tclsh benches/loop_deck.tcl

@@ -8,7 +8,7 @@ namespace eval synth {
         unit_w_um unit_l_um cap_density_ff_um2 cap_dw_um
         cap_density_high_ff_um2 cap_dw_high_um cap_density_low_ff_um2 cap_dw_low_um
         noise_low_hz noise_high_hz temp_tt_k temp_fast_hot_k
-        ripple_max_db gain_check_hz gain_tolerance_db loss_min_db ktc_max_uv
+        ripple_max_db gain_check_hz gain_tolerance_db loss_min_db noise_max_uv
         units_max core_units_max integrating_max_pf load_max_pf node_peak_max
         core_radius_tolerance core_angle_tolerance core_s_min core_s_max
         codec_pf comparator_pf core_charge_loss
@@ -18,8 +18,6 @@ namespace eval synth {
         2 {B A K2 Cs Ct}
     }
     variable switched {C E K1 A Cs Ct}
-    # units and kT/C at fast_hot of the set that the first-fit search of the first cut kept
-    variable first_cut {1321 336.4}
     # fraction of the switched charge that the drawn core's integrators leave untransferred,
     # set from the specification file by run
     variable core_loss 0.0
@@ -36,12 +34,17 @@ source [file join $synth::home synth sections.tcl]
 source [file join $synth::home synth noise.tcl]
 source [file join $synth::home synth search.tcl]
 source [file join $synth::home synth report.tcl]
+if {[file exists [file join $synth::home fold.tcl]]} {
+    source [file join $synth::home fold.tcl]
+}
 
 # MAIN
 
-proc synth::run {spec_path design_dir spice_dir} {
+proc synth::run {spec_path design_dir spice_dir {model_path {}}} {
     variable core_loss
     set spec [read_spec $spec_path]
+    if {$model_path eq ""} { set model_path [file join $::synth::home ota_noise.txt] }
+    set model [read_ota_model $model_path]
     set core_loss [dict get $spec core_charge_loss]
     set ginv [expr {pow(10.0, -[dict get $spec ota_gain_db] / 20.0)}]
     set cells [dict get $spec cells]
@@ -56,41 +59,49 @@ proc synth::run {spec_path design_dir spice_dir} {
         fail "the quietest order puts the highest-Q section at position [expr {$core_index + 1}], not in the last cell"
     }
     set scaled [scale_sections $spec $ordered $core_index]
+    set scaled_f [scale_sections $spec $ordered $core_index 1.0 1.0]
     set ideal [analyze $spec [ideal_cascade $scaled] 0.0]
 
     # candidates of each core kind; the E type is scaled in its own form
     set scaled_e [scale_sections $spec $ordered $core_index 0]
-    set forms [dict create E [lindex $scaled_e $core_index] F [lindex $scaled $core_index] P [lindex $scaled $core_index]]
+    set kind_forms [dict create E [lindex $scaled_e $core_index] F [lindex $scaled $core_index] P [lindex $scaled $core_index]]
     set candidates {}
     foreach kind {E F P} {
-        dict set candidates $kind [core_candidates $spec [dict get $forms $kind] $kind $ginv]
+        dict set candidates $kind [core_candidates $spec [dict get $kind_forms $kind] $kind $ginv]
     }
 
-    # the built design keeps the positive-feedback core
-    set ppf [search $spec $scaled $core_index [dict get $candidates P] $ideal $ginv]
-    if {![dict get $ppf ok]} {
-        fail "no capacitor set with S in [dict get $spec core_s_min] to [dict get $spec core_s_max] holds every budget;\
-            the smallest sets tried miss by\n  [join [lrange [dict get $ppf misses] 0 4] "\n  "]"
+    # the trade of units against noise, and the built set on it
+    set prepared [prepare $spec [dict create E $scaled F $scaled_f] $core_index [dict get $candidates P] $ideal $ginv $model]
+    set trade [trade_sets $spec $prepared $ideal $ginv $model]
+    if {![llength $trade]} {
+        fail "no capacitor set with S in [dict get $spec core_s_min] to [dict get $spec core_s_max] holds the budgets\
+            other than the noise"
     }
-    set kinds {}
-    foreach kind {E F} forms_scaled [list $scaled_e $scaled] {
-        set ideal_kind [analyze $spec [ideal_cascade $forms_scaled] 0.0]
-        dict set kinds $kind [search $spec $forms_scaled $core_index [dict get $candidates $kind] $ideal_kind $ginv]
-    }
-    dict set kinds P $ppf
-    set core_rows [core_kinds $spec $forms $candidates [dict get $ppf core_noise] $ginv]
+    set ppf [choose $spec $trade]
+    set weight [dict get $ppf weight]
 
-    # smallest set against the kT/C share, and at the share that the first cut kept
-    variable first_cut
-    set trade {}
-    foreach share [lsort -real -decreasing -unique [concat [dict get $spec ktc_max_uv] [lindex $first_cut 1] {350 340 330 310 300}]] {
-        if {$share == [dict get $spec ktc_max_uv]} {
-            set design $ppf
-        } else {
-            set design [search [dict replace $spec ktc_max_uv $share] $scaled $core_index [dict get $candidates P] $ideal $ginv]
-        }
-        lappend trade [list $share $design]
+    # each plain section in the form not chosen, the rest free, at the built set's weight
+    set slots [lsort -integer [dict get $prepared slots]]
+    set swapped {}
+    foreach slot $slots {
+        set form [dict get [lindex [dict get $ppf sections] $slot] form]
+        set other [dict get {E F F E} $form]
+        set sets [weighted_sets $spec $prepared $ginv $weight 6 [dict create $slot $other]]
+        dict set swapped $slot [first_holding $spec $prepared $sets $ideal $ginv $model]
     }
+    set all_e [first_holding $spec $prepared [weighted_sets $spec $prepared $ginv $weight 6 \
+        [dict create {*}[concat {*}[lmap slot $slots { list $slot E }]]]] $ideal $ginv $model]
+
+    # the whole filter with an E or F core in place of the positive-feedback one
+    set kinds [dict create P $ppf]
+    set context [noise_context $spec $model]
+    foreach kind {E F} kind_scaled [list $scaled_e $scaled] {
+        set kind_prepared [dict replace $prepared scaled $kind_scaled \
+            options [core_options $spec $kind_scaled $core_index [dict get $candidates $kind] $ginv $context]]
+        dict set kinds $kind [first_holding $spec $kind_prepared \
+            [weighted_sets $spec $kind_prepared $ginv $weight 6] $ideal $ginv $model]
+    }
+    set core_rows [core_kinds $spec $kind_forms $candidates [dict get $ppf core_noise] $ginv]
 
     # outputs, renamed into place only once every one of them is written
     set point [lindex [frequency_points [list [dict get $spec gain_check_hz]] [dict get $spec fs_hz]] 0]
@@ -98,7 +109,8 @@ proc synth::run {spec_path design_dir spice_dir} {
     set targets [list [file join $design_dir captable.csv] [file join $design_dir loads.csv] \
         [file join $design_dir report.txt] [file join $design_dir values.txt] [file join $spice_dir banks.spice]]
     set texts [list [captable_text [dict get $ppf sections] $cells] [loads_text [dict get $ppf loads]] \
-        [report_text $spec $ranking $chosen $scaled $ideal $ppf $kinds $core_rows $trade $core_gain $cells] \
+        [report_text $spec $ranking $chosen $scaled $scaled_f $ideal $ppf $kinds $core_rows $trade $swapped $all_e \
+            $core_gain $model $cells] \
         [values_text $ppf $core_gain]]
     set temporaries [lmap target $targets { format %s.tmp[pid] $target }]
     try {
@@ -117,16 +129,16 @@ proc synth::run {spec_path design_dir spice_dir} {
         fail "writing outputs failed: $message"
     }
     dict create ppf $ppf kinds $kinds core_rows $core_rows trade $trade ideal $ideal ranking $ranking \
-        chosen $chosen scaled $scaled core_gain_db $core_gain
+        chosen $chosen scaled $scaled scaled_f $scaled_f core_gain_db $core_gain swapped $swapped all_e $all_e
 }
 
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [file dirname $synth::home]
-    set options [dict create -spec [file join $root design jorvaf.spec] \
+    set options [dict create -spec [file join $root design jorvaf.spec] -ota [file join $root design ota_noise.txt] \
         -design [file join $root design] -spice [file join $root spice]]
     if {[llength $argv] % 2 != 0} {
-        puts stderr "usage: tclsh design/synth.tcl ?-spec FILE? ?-design DIR? ?-spice DIR?"
+        puts stderr "usage: tclsh design/synth.tcl ?-spec FILE? ?-ota FILE? ?-design DIR? ?-spice DIR?"
         exit 2
     }
     foreach {option value} $argv {
@@ -136,13 +148,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         dict set options $option $value
     }
-    if {[catch {synth::run [dict get $options -spec] [dict get $options -design] [dict get $options -spice]} result]} {
+    if {[catch {synth::run [dict get $options -spec] [dict get $options -design] [dict get $options -spice] \
+                    [dict get $options -ota]} result]} {
         puts stderr "synth: $result"
         exit 1
     }
     set ppf [dict get $result ppf]
     set analysis [dict get $ppf analysis]
-    puts [format "synth: S %.2f, %d units, ripple %.3f dB, gain %.3f dB, loss %.2f dB, kT/C %.1f uV at fast_hot" \
+    puts [format "synth: forms %s, S %.2f, %d units, ripple %.3f dB, gain %.3f dB, loss %.2f dB, noise %.1f uV at fast_hot" \
+        [join [lmap section [dict get $ppf sections] { dict get $section form }] ""] \
         [dict get $ppf sensitivity] [dict get $ppf total] [dict get $analysis ripple_db] \
-        [dict get $analysis gain_db] [dict get $analysis loss_stop_db] [dict get $ppf noise_fast_hot]]
+        [dict get $analysis gain_db] [dict get $analysis loss_stop_db] [dict get $ppf noise_uv]]
 }

@@ -1,5 +1,6 @@
-* Plain section (E type). Both integrators take their charge in p1, so out settles in p1 and
-* holds in p2. Capacitor banks come from banks.spice, top plate on the summing node.
+* Plain section (F type). Both integrators take their charge in p1, so out settles in p1 and
+* holds in p2. The damping Cs sits across the second integrator in p1 and is emptied in p2.
+* Capacitor banks come from banks.spice, top plate on the summing node.
 .subckt biquad2 in out vcm p1 p1b p1d p1db p2 p2b p2d p2db vbp vdd vss
 
 * FIRST INTEGRATOR
@@ -9,9 +10,6 @@ xk1sw in x1 k1l k1r vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd vss sw_iu
 xk1 k1r k1l biquad2_k1
 xcsw out x1 cl cr vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd vss sw_iu
 xc cr cl biquad2_c
-* damping samples out in p2, a half cycle ahead of C
-xesw out x1 el er vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd vss sw_nd
-xe er el biquad2_e
 
 * SECOND INTEGRATOR
 xota2 vcm x2 out vbp vdd vss ota
@@ -19,6 +17,10 @@ xb x2 out biquad2_b
 xasw v1 x2 al ar vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd vss sw_nd
 xa ar al biquad2_a
 xk2 x2 in biquad2_k2
+
+* DAMPING
+xcssw out x2 csl csr vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd vss sw_iu
+xcs csr csl biquad2_cs
 
 * ESTIMATED WIRE LOADS
 cw_x1 x1 vss 15f
@@ -30,8 +32,8 @@ cw_k1l k1l vss 10f
 cw_k1r k1r vss 10f
 cw_cl cl vss 10f
 cw_cr cr vss 10f
-cw_el el vss 10f
-cw_er er vss 10f
+cw_csl csl vss 10f
+cw_csr csr vss 10f
 cw_al al vss 10f
 cw_ar ar vss 10f
 .ends biquad2

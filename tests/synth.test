@@ -53,6 +53,7 @@ foreach {name file message} {
     fs-infinite       synth_fs_infinite.spec        {'fs_hz' must be a finite number, got '1e999'}
     charge-loss-large synth_charge_loss_large.spec  {core charge loss 0.5 is not a small fraction}
     charge-loss-negative synth_charge_loss_negative.spec {'core_charge_loss' must not be negative}
+    noise-negative    synth_noise_negative.spec     {'noise_max_uv' must be positive}
 } {
     test synth-garbled-$name "garbled specification fails: $name, writing nothing" -body {
         set dir [scratch]
@@ -123,6 +124,23 @@ test synth-biquad-2 {core section coefficients with Cs and Ct} -body {
     lmap value $values expected {1.1 -1.95 1.05 -0.01 -0.02 -0.01} { near $value $expected 1e-12 }
 } -result {1 1 1 1 1 1}
 
+# F form: E = 0 and Cs = 0.1 with the same a, c, k1, k2 give
+# H = -0.01 (1 + 1/z)^2 / (1.1 - 1.9/z + 1/z^2), so r^2 = 1/1.1 and 2 r cos(theta) = 1.9/1.1
+test synth-biquad-f {F-type plain section coefficients, hand-worked} -body {
+    set coef [synth::section_coefficients {D 1 C 0.4 K1 0.08 B 1 A 0.5 K2 0.01 Cs 0.1} 0.0]
+    lassign [synth::denominator_poles [dict get $coef den]] radius theta
+    set values [concat [dict get $coef den] [dict get $coef num]]
+    concat [lmap value $values expected {1.1 -1.9 1.0 -0.01 -0.02 -0.01} { near $value $expected 1e-12 }] \
+        [near [expr {$radius * $radius}] [expr {1.0 / 1.1}] 1e-12] [near [expr {2.0 * $radius * cos($theta)}] [expr {1.9 / 1.1}] 1e-12]
+} -result {1 1 1 1 1 1 1 1}
+
+test synth-biquad-f-ratios {F-form ratios (sensitivity 1) have Cs and no Ct or E, and give back their pole} -body {
+    set ratios [synth::section_ratios 0.9189 0.0773 0.0088 0.2161 1.0]
+    lassign [synth::denominator_poles [dict get [synth::section_coefficients $ratios 0.0 0] den]] radius theta
+    list [lsort [dict keys $ratios]] [near $radius 0.9189 1e-12] [near $theta 0.0773 1e-12] \
+        [near [dict get $ratios Cs] [expr {1.0 / (0.9189 * 0.9189) - 1.0}] 1e-12]
+} -result {{A B C Cs D K1 K2} 1 1 1}
+
 test synth-biquad-3 {ratios solved for a pole come back to that pole, plain and core} -body {
     set out {}
     foreach sensitivity {0 1.0 2.5} {
@@ -162,6 +180,18 @@ test synth-core-loss "the core's charge loss scales C, K1 and A of a set with Cs
         [expr {$plain_lossy eq $plain_den}] [format %.4f [lindex $core_num 1]]
 } -result {-0.019900 1 -0.7801}
 
+test synth-core-loss-f "an F-type plain section has Cs and keeps its whole charge, unless it is flagged the core" -body {
+    set plain_f {D 1.0 C 1.0 K1 1.0 B 1.0 A 1.0 K2 0.1 Cs 0.2}
+    set synth::core_loss 0.0
+    set clean [dict get [synth::section_coefficients $plain_f 0.0] den]
+    set synth::core_loss 0.01
+    set auto [dict get [synth::section_coefficients $plain_f 0.0] den]
+    set plain [dict get [synth::section_coefficients $plain_f 0.0 0] den]
+    set flagged [dict get [synth::section_coefficients $plain_f 0.0 1] den]
+    set synth::core_loss 0.0
+    list [expr {$auto eq $clean}] [expr {$plain eq $clean}] [format %.6f [expr {[lindex $flagged 1] - [lindex $clean 1]}]]
+} -result {1 1 -0.019900}
+
 # NOISE
 
 # noise against order
@@ -192,7 +222,83 @@ test synth-order-3 {rising Q is noisier, with the in-band gains of the architect
         [lmap g $gains expected {5.3 7.6 3.1 1.7 1.8 3.1} { near $g $expected 0.06 }]
 } -result {1 {1 1 1 1 1 1}}
 
+# OTA noise model and fold paths
+
+set model [synth::read_ota_model [file join $root design ota_noise.txt]]
+
+test synth-model-1 {held variance is exp(c0) at beta 1 and 1 pF, and beta and load are held in the fitted range} -body {
+    list [near [synth::held_variance $model 1.0 1.0] [expr {exp([dict get $model held_c0])}] 1e-20] \
+        [expr {[synth::held_variance $model 0.05 3.0] == [synth::held_variance $model 0.2 3.0]}] \
+        [expr {[synth::held_variance $model 0.5 0.0] == [synth::held_variance $model 0.5 1.0]}] \
+        [expr {[synth::held_variance $model 0.3 2.0] < [synth::held_variance $model 0.9 2.0]}]
+} -result {1 1 1 1}
+
+test synth-model-2 {flicker density follows its power law from 1 kHz} -body {
+    set ratio [expr {[synth::flicker_density $model 100.0] / [synth::flicker_density $model 1000.0]}]
+    near $ratio [expr {pow(10.0, [dict get $model flicker_slope])}] 1e-9
+} -result 1
+
+foreach {name edit message} {
+    missing-key {held_c3} {missing key 'held_c3'}
+    text-value  {flicker_1k} {'flicker_1k' must be a finite number}
+    corner      {corner} {fitted at tt}
+} {
+    test synth-model-garbled-$name "a garbled OTA noise model fails: $name" -body {
+        set fd [open [file join $root design ota_noise.txt]]
+        set lines [split [read $fd] \n]
+        close $fd
+        set out {}
+        foreach line $lines {
+            if {[string match "$edit =*" $line]} {
+                switch -- $name {
+                    missing-key { continue }
+                    text-value  { set line "$edit = loud" }
+                    corner      { set line "corner = tt" }
+                }
+            }
+            lappend out $line
+        }
+        set dir [scratch]
+        set path [file join $dir ota_noise.txt]
+        set fd [open $path w]
+        puts $fd [join $out \n]
+        close $fd
+        set failed [catch {synth::read_ota_model $path} result]
+        file delete -force $dir
+        list $failed [string match "*$message*" $result]
+    } -result {1 1}
+}
+
+test synth-model-missing {a missing OTA noise model fails} -body {
+    catch {synth::read_ota_model [file join $cases synth_no_such_model.txt]} message
+    string match "*cannot read the OTA noise model*" $message
+} -result 1
+
+# E form leaves C, E and K1 on the first summing node and lets the output of the second
+# OTA be sampled by C and E; F form leaves C and K1, and Cs takes E's place.
+test synth-paths-1 {summing-node and output paths of each OTA in E and F form} -body {
+    set e [synth::ota_paths {D 72 C 83 E 77 K1 17 B 117 A 17 K2 1}]
+    set f [synth::ota_paths {D 72 C 10 K1 17 B 117 A 17 K2 1 Cs 20}]
+    list [dict get $e ota1] [dict get $e ota2] [dict get $f ota1] [dict get $f ota2]
+} -result {{{p1 177 1} {p2 17 2}} {{p1 17 2} {p1 83 1} {p2 77 1} {p1 0 2} {p2 0 2} {p1 1 out}} {{p1 27 1} {p2 17 2}} {{p1 37 2} {p1 10 1} {p2 0 1} {p1 20 2} {p2 0 2} {p1 1 out}}}
+
 # CAPACITOR SEARCH
+
+# the built set: smallest within the noise budget, the quietest when none is
+
+proc fake {total noise} { dict create total $total noise_uv $noise }
+
+test synth-choose-1 {the smallest set within the noise budget is built, in either order of the trade} -body {
+    set spec_360 [dict create noise_max_uv 360.0]
+    set trade [list [fake 900 400.0] [fake 1200 350.0] [fake 1500 340.0] [fake 1100 359.0]]
+    list [dict get [synth::choose $spec_360 $trade] total] [dict get [synth::choose $spec_360 [lreverse $trade]] total]
+} -result {1100 1100}
+
+test synth-choose-2 {with no set within the budget the quietest is built, in either order of the trade} -body {
+    set spec_360 [dict create noise_max_uv 360.0]
+    set trade [list [fake 900 743.8] [fake 1907 623.0] [fake 1494 639.0]]
+    list [dict get [synth::choose $spec_360 $trade] total] [dict get [synth::choose $spec_360 [lreverse $trade]] total]
+} -result {1907 1907}
 
 # rounding
 
@@ -212,7 +318,7 @@ test synth-design-1 {the specification yields a design that holds every budget} 
     return ok
 } -result ok
 
-test synth-budgets-1 {the built set holds every budget of the specification} -body {
+test synth-budgets-1 {the built set holds every budget, the noise one or else as the quietest of the trade} -body {
     if {$run_failed} { return "no design: $result" }
     set ppf [dict get $result ppf]
     set analysis [dict get $ppf analysis]
@@ -221,7 +327,8 @@ test synth-budgets-1 {the built set holds every budget of the specification} -bo
     list [expr {[dict get $analysis ripple_db] <= [dict get $spec ripple_max_db]}] \
         [expr {$gain_error <= [dict get $spec gain_tolerance_db]}] \
         [expr {[dict get $analysis loss_stop_db] >= [dict get $spec loss_min_db]}] \
-        [expr {[dict get $ppf noise_fast_hot] <= [dict get $spec ktc_max_uv]}] \
+        [expr {[dict get $ppf noise_uv] <= [dict get $spec noise_max_uv] ||
+               [dict get $ppf noise_uv] == [tcl::mathfunc::min {*}[lmap d [dict get $result trade] { dict get $d noise_uv }]]}] \
         [expr {[dict get $ppf total] <= [dict get $spec units_max]}] \
         [expr {[dict get $ppf core_total] <= [dict get $spec core_units_max]}] \
         [expr {[dict get $ppf largest_load] <= [dict get $spec load_max_pf]}] \
@@ -242,19 +349,28 @@ test synth-core-1 {rounded core inside its radius and angle windows, with Cs, Ct
         [expr {[dict get $ppf sensitivity] >= [dict get $spec core_s_min] && [dict get $ppf sensitivity] <= [dict get $spec core_s_max]}]
 } -result {1 1 {A B C Cs Ct D K1 K2} 1}
 
-test synth-search-1 {a looser kT/C budget never needs more units, and the budget's own row is the built set} -body {
+test synth-search-1 {along the trade more units never buy more noise, and the built set is on it} -body {
     if {$run_failed} { return "no design: $result" }
-    set totals {}
-    set own {}
-    foreach row [dict get $result trade] {
-        lassign $row share design
-        if {![dict get $design ok]} continue
-        lappend totals [dict get $design total]
-        if {$share == [dict get $spec ktc_max_uv]} { set own [dict get $design total] }
+    set rows [lsort -integer -index 0 [lmap design [dict get $result trade] {
+        list [dict get $design total] [dict get $design noise_uv]
+    }]]
+    set rising 1
+    foreach row [lrange $rows 1 end] previous [lrange $rows 0 end-1] {
+        if {[lindex $row 1] > [lindex $previous 1] + 1e-9} { set rising 0 }
     }
-    list [expr {$totals eq [lsort -integer $totals]}] [expr {[llength $totals] >= 3}] \
-        [expr {$own == [dict get $result ppf total]}]
+    list $rising [expr {[llength $rows] >= 3}] \
+        [expr {[list [dict get $result ppf total] [dict get $result ppf noise_uv]] in $rows}]
 } -result {1 1 1}
+
+test synth-forms-1 {every plain section of the built set has the netlist of its form, and the core none of them} -body {
+    if {$run_failed} { return "no design: $result" }
+    set out {}
+    foreach section [dict get $result ppf sections] {
+        set caps [dict get $section caps]
+        lappend out [list [dict get $section form] [dict exists $caps E] [dict exists $caps Cs] [dict exists $caps Ct]]
+    }
+    lsort -unique $out
+} -result {{F 0 1 0} {P 0 1 1}}
 
 test synth-kinds-1 {the E, F and positive-feedback cores are compared at the built core's kT/C} -body {
     if {$run_failed} { return "no design: $result" }
@@ -269,20 +385,25 @@ test synth-kinds-1 {the E, F and positive-feedback cores are compared at the bui
             [expr {$kind eq "E" ? [dict exists $counts E] && ![dict exists $counts Cs] : [dict exists $counts Cs]}] \
             [expr {$floor <= [synth::spread $counts] + 1e-9}]]
     }
-    list [lsort -unique [lmap row $out { lindex $row 0 }]] [lsort -unique [lmap row $out { lrange $row 1 end }]]
-} -result {{E F P} {{1 1 1}}}
+    set held [lsort -unique [lmap row $out { if {[lindex $row 1] eq "none"} continue; lrange $row 1 end }]]
+    set built [lsearch -exact -index 0 $out P]
+    list [lsort -unique [lmap row $out { lindex $row 0 }]] $held \
+        [expr {"P none" ni $out || [llength [lsearch -all -exact $out "P none"]] < [llength [lsearch -all -index 0 $out P]]}]
+} -result {{E F P} {{1 1 1}} 1}
 
 # REPORT
 
-test synth-report-1 {report gives the kT/C trade, the three core kinds and the saving against the first cut} -body {
+test synth-report-1 {report gives the trade of units against noise, the three core kinds, E against F for each plain section and the noise sources} -body {
     if {$run_failed} { return "no design: $result" }
     set fd [open [file join $design_dir report.txt]]
     set text [read $fd]
     close $fd
-    list [regexp {SMALLEST SET AGAINST THE KT/C SHARE} $text] [regexp {E \(damping E\) +1\.00 +\d+ +[0-9.]+} $text] \
+    regexp {E AGAINST F FOR EACH PLAIN SECTION\n(.*?)\n\n} $text -> forms
+    list [regexp {UNITS AGAINST NOISE AT FAST_HOT} $text] [regexp {E \(damping E\) +1\.00 +(\d+ +[0-9.]+|none)} $text] \
         [regexp {F \(damping Cs\) +1\.00 +\d+ +[0-9.]+} $text] [regexp {positive feedback +2\.50 +\d+ +[0-9.]+} $text] \
-        [regexp {At that kT/C the smallest\nset has \d+ units, \d+ fewer} $text]
-} -result {1 1 1 1 1}
+        [llength [regexp -all -inline -line {^biquad[123] +[EF] +} $forms]] \
+        [regexp {From design/ota_noise.txt} $text] [regexp {From (synth::fold_estimate|fold::estimate),} $text]
+} -result {1 1 1 1 6 1 1}
 
 test synth-values-1 {the core's own gain at 1.75 kHz is that of its rounded counts} -body {
     if {$run_failed} { return "no design: $result" }
@@ -312,6 +433,30 @@ test synth-banks-1 {every captable row becomes a bank of that many units} -body 
     }
     set bad
 } -result {}
+
+# section netlists against the table
+
+source [file join $root design section_forms.tcl]
+
+test synth-netlist-forms-1 {the committed section netlists have the forms of the committed table} -body {
+    section_forms::mismatches [file join $root design captable.csv] [file join $root spice]
+} -result {}
+
+test synth-netlist-forms-2 {an E-type netlist against an F-type table fails on both sides} -body {
+    set dir [scratch]
+    foreach file [glob -directory [file join $root spice] biquad*.spice] { file copy $file $dir }
+    file copy -force [file join $cases synth_biquad1_e.spice] [file join $dir biquad1.spice]
+    set problems [section_forms::mismatches [file join $root design captable.csv] $dir]
+    file delete -force $dir
+    set problems
+} -result {{biquad1: the table has cs and the netlist no biquad1_cs bank} {biquad1: the table has cs and the netlist no xcssw switch set} {biquad1: the netlist has e and the table does not}}
+
+test synth-netlist-forms-3 {a missing section netlist fails} -body {
+    set dir [scratch]
+    set failed [catch {section_forms::mismatches [file join $root design captable.csv] $dir} message]
+    file delete -force $dir
+    list $failed [string match "*cannot read section netlist*" $message]
+} -result {1 1}
 
 file delete -force $design_dir
 

@@ -72,11 +72,14 @@ proc synth::cap {caps name} {
 # Charge equations of one section in p1, with every OTA input at -vout/A0:
 #   alpha1 V1 - beta1 V1/z = (E/z - C) V2 - K1 X + Q1
 #   alpha2 V2 - beta2 V2/z = A V1/z - K2 (1 - 1/z) X + Q2
-# The core (a set with Cs) transfers its switched charge into D and B short by core_loss.
-proc synth::section_coefficients {caps ginv} {
+# The drawn core (a core set with Cs) transfers its switched charge into D and B short by
+# core_loss. A set is taken as the core when core is 1, or when core is empty and the set
+# has Ct, because an F-type plain section has Cs as well.
+proc synth::section_coefficients {caps ginv {core {}}} {
     variable core_loss
     foreach name {D C E K1 B A K2 Cs Ct} { set $name [cap $caps $name] }
-    if {$Cs > 0} {
+    if {$core eq ""} { set core [expr {$Ct > 0}] }
+    if {$core && $Cs > 0} {
         foreach name {C K1 A} { set $name [expr {[set $name] * (1.0 - $core_loss)}] }
     }
     set alpha1 [expr {$D * (1.0 + $ginv) + ($C + $E + $K1) * $ginv}]
@@ -90,6 +93,12 @@ proc synth::section_coefficients {caps ginv} {
         [expr {-($A * $K1 - $K2 * $alpha1 - $K2 * $beta1)}] \
         [expr {-$K2 * $beta1}]]
     dict create num $num den $den alpha1 $alpha1 beta1 $beta1 alpha2 $alpha2 beta2 $beta2 A $A K2 $K2
+}
+
+# Core flag of a section dict, empty when the dict does not say
+proc synth::core_flag {section} {
+    if {[dict exists $section core]} { return [dict get $section core] }
+    return {}
 }
 
 proc synth::denominator_poles {den} {
@@ -204,7 +213,7 @@ proc synth::analyze {spec sections ginv} {
     set cumulative [lrepeat $count {1.0 0.0}]
     set node_peaks {}
     foreach section $sections {
-        set coef [section_coefficients [dict get $section caps] $ginv]
+        set coef [section_coefficients [dict get $section caps] $ginv [core_flag $section]]
         set h {}
         set v1 {}
         foreach item [section_response $coef $points] {
@@ -252,7 +261,7 @@ proc synth::gain_at {sections ginv point} {
     set re 1.0
     set im 0.0
     foreach section $sections {
-        set coef [section_coefficients [dict get $section caps] $ginv]
+        set coef [section_coefficients [dict get $section caps] $ginv [core_flag $section]]
         lassign [lindex [section_response $coef [list $point]] 0] hr hi
         set next [expr {$re * $hr - $im * $hi}]
         set im [expr {$re * $hi + $im * $hr}]
@@ -264,16 +273,19 @@ proc synth::gain_at {sections ginv point} {
 # SCALING
 
 # Gains g and first-integrator scales a so that every section output and every
-# first-integrator output peaks at the level of vout (0 dB overall)
-proc synth::scale_sections {spec pairs core_index {core_sensitivity 1.0}} {
+# first-integrator output peaks at the level of vout (0 dB overall). A plain section is
+# E type at sensitivity 0 and F type at 1; plain gives one sensitivity for all of them
+# or one for each section.
+proc synth::scale_sections {spec pairs core_index {core_sensitivity 1.0} {plain 0}} {
     set points [peak_points $spec]
     set cumulative [lrepeat [llength $points] {1.0 0.0}]
     set out {}
     set i 0
     foreach pair $pairs {
-        set sensitivity [expr {$i == $core_index ? $core_sensitivity : 0}]
+        set core [expr {$i == $core_index}]
+        set sensitivity [expr {$core ? $core_sensitivity : [lindex $plain [expr {[llength $plain] > 1 ? $i : 0}]]}]
         set ratios [section_ratios [dict get $pair radius] [dict get $pair theta] 1.0 1.0 $sensitivity]
-        set response [section_response [section_coefficients $ratios 0.0] $points]
+        set response [section_response [section_coefficients $ratios 0.0 $core] $points]
         set h {}
         set v1 {}
         foreach item $response {
@@ -289,7 +301,7 @@ proc synth::scale_sections {spec pairs core_index {core_sensitivity 1.0}} {
         set cumulative [complex_product $cumulative [lmap c $h {
             list [expr {$gain * [lindex $c 0]}] [expr {$gain * [lindex $c 1]}]
         }]]
-        lappend out [dict merge $pair [dict create gain $gain scale $scale sensitivity $sensitivity]]
+        lappend out [dict merge $pair [dict create gain $gain scale $scale sensitivity $sensitivity core $core]]
         incr i
     }
     return $out
@@ -302,7 +314,7 @@ proc synth::inband_gains {spec scaled} {
     foreach section $scaled {
         set ratios [section_ratios [dict get $section radius] [dict get $section theta] \
             [dict get $section gain] [dict get $section scale] [dict get $section sensitivity]]
-        lappend responses [section_response [section_coefficients $ratios 0.0] $points]
+        lappend responses [section_response [section_coefficients $ratios 0.0 [core_flag $section]] $points]
     }
     set gains {}
     set n [llength $points]

@@ -62,7 +62,7 @@ proc synth::check_spec {path spec} {
     foreach key {fpass_hz fstop_hz fs_hz ripple_db atten_db ota_gain_db unit_w_um unit_l_um
                  cap_density_ff_um2 cap_density_high_ff_um2 cap_density_low_ff_um2
                  noise_high_hz temp_tt_k temp_fast_hot_k ripple_max_db gain_tolerance_db
-                 ktc_max_uv units_max core_units_max integrating_max_pf load_max_pf node_peak_max
+                 noise_max_uv units_max core_units_max integrating_max_pf load_max_pf node_peak_max
                  core_radius_tolerance core_angle_tolerance} {
         if {[dict get $spec $key] <= 0} {
             fail "$path: '$key' must be positive, got [dict get $spec $key]"
