@@ -215,7 +215,8 @@ proc synth::report_text {spec ranking chosen scaled scaled_f ideal ppf kinds cor
     set plain_floor [tcl::mathfunc::min [dict get $floors E,1.0] [dict get $floors F,1.0]]
     lappend out [format "Positive feedback lowers the floor from %.1f (E) and %.1f (F) to %.1f, by at most %.0f%%, since K2 grows" \
         [dict get $floors E,1.0] [dict get $floors F,1.0] $lowest [expr {100.0 * (1.0 - $lowest / $plain_floor)}]]
-    lappend out "only with Cs/B. K2 is two units here, so D or B sets the spread of every core above its floor."
+    lappend out [format "only with Cs/B. K2 is %d units in the built core, so D or B sets the spread of every core above its floor." \
+        [dict get $ppf core_counts K2]]
     set key P,[format %.1f [dict get $ppf sensitivity]]
     if {[dict exists $built $key]} {
         lassign [dict get $built $key] units core_spread
