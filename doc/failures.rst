@@ -268,3 +268,41 @@ A case on a string stopped the sequencer bench in Icarus
 The first sequencer bench chose its faulty filter with a ``case`` on a ``string``. Icarus 13
 compiled it and then stopped at run time ("%load/v error: Net arg not a signal"). Fix: the bench
 chooses with an if/else chain.
+
+Synthesis for the whole noise estimate
+--------------------------------------
+
+These notes come from runs of ``tclsh design/synth.tcl`` with the OTA noise model that
+``make ota-noise`` fits to the .noise of the OTA schematic at fast_hot.
+
+No set holds 360 uV with the present OTA
+    The quietest set within the other budgets estimates 606.7 uV at fast_hot (fold::estimate), at
+    1907 units with every plain section in F form. The OTAs give 581.6 uV of it and kT/C 173.0 uV.
+    The OTA part hardly falls with the capacitor size, because the held charge and the gain from
+    a summing node to vout both scale with the capacitors, so more units only reduce the kT/C. With
+    every plain section in E form the best set estimates 1138.7 uV. The quieter OTA must close the
+    rest.
+
+A fit linear in beta and load missed the held noise by 24%
+    The held noise falls with the load (at beta 0.2 from 69.6 uV at 1 pF to 48.8 uV at 12 pF)
+    and grows faster than the square root of beta at light load. A model linear in beta and the
+    load was off by up to 24% in rms. Fix: ln(variance) is fitted bilinear in ln(beta) and
+    ln(load), within 1.7% over beta 0.2 to 1 and 1 to 12 pF, and the synthesis holds beta and load
+    inside that range.
+
+The first noise-aware search did not finish
+    Every combination of core and plain picks within the noise budget was listed and sorted by
+    units. With the OTA noise the picks differ little in noise, so even a budget 2% above the
+    quietest possible admitted tens of thousands of combinations for each core (30 s each).
+    Fix: the search minimises quick noise plus a weight times units over the running gain error
+    at 1.75 kHz, keeping the cheapest sets of each gain bin, and a ladder of weights gives the
+    trade of units against noise.
+
+Rounded sets that the cheap search passed and the full check refused
+    The cheapest sets first failed in turn on the integrating capacitor (13.3 pF, because F picks
+    bounded B and not B + Cs), on ripple (0.556 to 0.625 dB, with each plain section allowed twice
+    its share of the ripple margin), on node peaks (the gain errors of the first sections piled up
+    to +1.4 dB ahead of the core) and on the 10 pF load (the next section's K1 and K2 on the
+    second OTA). Fix: F picks keep B + Cs within 12 pF, each section gets its even share of the
+    margin, and the search checks each node's headroom and each second OTA's load with the next
+    section's pick as it goes.
