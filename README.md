@@ -112,6 +112,7 @@ off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 | `make crossings` | each block's shortest bench at the four crossings of the supply, temperature, process and passive ranges (`benches/crossings.toml`), outside sign-off |
 | `make mismatch` | the whole filter at tt over five fixed-seed mismatch samples (`benches/mismatch.toml`), outside sign-off |
 | `make noise` | the output noise estimate at each corner: OTA .noise folded to vout with each OTA's noise gain, plus the kT/C of every switched capacitor, outside sign-off |
+| `make ota-noise` | the OTA noise model that the synthesis reads (`design/ota_noise.txt`), fitted to the OTA's .noise at fast_hot |
 | `make response` | the model bench at each corner, keeping the model's response from DC to 28 kHz in `build/records/response_CORNER.csv`, outside sign-off |
 | `make yield` | the self-test on the model over 100 fixed-seed mismatch samples at tt (`benches/records.toml`), outside sign-off |
 | `make edge` | the model and the transistors on one stimulus at fs/17 (3294 Hz), near the passband's last peak, outside sign-off |
@@ -121,7 +122,7 @@ off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| design/ | synthesis script (`synth.tcl`), its specification file and its generated capacitor table, loads, report and design values |
+| design/ | synthesis (`synth.tcl`, which sources its stages in `design/synth/`), its specification file, the OTA noise model it reads, the check of each section netlist's form, and its generated capacitor table, loads, report and design values |
 | cells/ | xschem leaf cells: ota, tgate, clock_gen, bias, comparator |
 | spice/ | sections, switch sets, input_mux, top level, generated capacitor banks |
 | rtl/ | self-test sequencer, its self-checking bench around the model and the bench's script |
