@@ -308,6 +308,47 @@ test synth-round-1 {group rounded with its smallest capacitor at m units} -body 
     synth::round_group {D 1.0 C 0.83 E 0.36 K1 0.14} 1 2
 } -result {D 14 C 12 E 5 K1 2}
 
+# the choice between forms: the weighted search takes the quieter F picks when units cost
+# nothing and the smaller E picks when they cost much, whatever the order of a level
+
+set ginv [expr {pow(10, -[dict get $spec ota_gain_db] / 20.0)}]
+set pairs [synth::pole_pairs $spec]
+set ordered [lmap index [dict get [lindex $ranking 0] order] { lindex $pairs $index }]
+set scaled_e [synth::scale_sections $spec $ordered 3]
+set scaled_f [synth::scale_sections $spec $ordered 3 1.0 1.0]
+set ideal_cascade [synth::analyze $spec [synth::ideal_cascade $scaled_e] 0.0]
+set prepared [synth::prepare $spec [dict create E $scaled_e F $scaled_f] 3 \
+    [synth::core_candidates $spec [lindex $scaled_e 3] P $ginv] $ideal_cascade $ginv $model]
+
+# Each level holds the pick of its slot from the cheapest all-E set and from the cheapest
+# all-F set on the same core, each with its own gain, at 100 units and 2e-8 V^2 (E) against
+# 120 units and 1e-8 V^2 (F).
+proc two_pick_levels {prepared spec ginv reversed} {
+    set all_e [lindex [synth::weighted_sets $spec $prepared $ginv 1e-11 6 {0 E 1 E 2 E}] 0 3]
+    set one_core [dict replace $prepared options [list [lrange [lindex $all_e 0] 0 2]]]
+    set all_f [lindex [synth::weighted_sets $spec $one_core $ginv 1e-11 6 {0 F 1 F 2 F}] 0 3]
+    set levels {}
+    foreach slot [dict get $prepared slots] {
+        set e [lindex $all_e [expr {$slot + 1}]]
+        set f [lindex $all_f [expr {$slot + 1}]]
+        set picks [list [lreplace $e 0 1 100 2e-8] [lreplace $f 0 1 120 1e-8]]
+        lappend levels [expr {$reversed ? [lreverse $picks] : $picks}]
+    }
+    dict replace $one_core levels $levels
+}
+
+test synth-forms-choice {F picks when units are free, E picks when units are dear, in either order} -body {
+    set out {}
+    foreach reversed {0 1} {
+        set fake [two_pick_levels $prepared $spec $ginv $reversed]
+        foreach weight {0.0 1e-6} {
+            set best [lindex [synth::weighted_sets $spec $fake $ginv $weight] 0]
+            lappend out [join [lmap pick [lrange [lindex $best 3] 1 end] { lindex $pick 4 }] ""]
+        }
+    }
+    set out
+} -result {FFF EEE FFF EEE}
+
 # rounded design
 
 set design_dir [scratch]
