@@ -135,7 +135,8 @@ proc synth::report_text {spec ranking chosen scaled scaled_f ideal ppf kinds cor
     lappend out ""
 
     lappend out "UNITS AGAINST NOISE AT FAST_HOT"
-    lappend out "Each set is the cheapest at one weight of noise against units that holds every budget but the noise."
+    lappend out "Each set is the cheapest at one weight (V^2 at vout a unit) of noise against units that holds every"
+    lappend out "budget but the noise. The order of the sections is the one ranked by kT/C above."
     lappend out [format "%-8s %6s %9s %7s %7s %6s %5s %5s %9s" weight units noise_uv ktc_uv ota_uv forms core S "load, pF"]
     set seen {}
     foreach design [lsort -integer -index 1 [lmap design $trade { list $design [dict get $design total] }]] {
