@@ -1,4 +1,4 @@
-# Rounds every section to integer unit counts and keeps the smallest set that holds every budget.
+# Rounds every section to integer unit counts and keeps the smallest set that holds every budget, or the quietest when none holds the noise.
 
 # CAPACITOR GROUPS
 
