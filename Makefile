@@ -7,7 +7,7 @@ CORNERS := tt slow_cold fast_hot
 CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high
 JOBS := $(shell nproc)
 
-.PHONY: all synth banks synth-check netlists rtl loop-deck layout layout-png plots check tests signoff characterise noise crossings mismatch response yield edge clean
+.PHONY: all synth banks synth-check ota-noise netlists rtl loop-deck layout layout-png plots check tests signoff characterise noise crossings mismatch response yield edge clean
 
 # the whole-filter benches simulate the drawn core's extracted netlist, so the layout comes first
 all: synth netlists rtl layout
@@ -23,12 +23,19 @@ synth:
 banks:
 	tclsh design/banks.tcl design/captable.csv spice/banks.spice
 
-# the committed outputs must be what the committed script makes of the committed specification
+# the committed outputs must be what the committed script makes of the committed specification,
+# and each hand-written section netlist must have the form that the capacitor table gives it
 synth-check: synth loop-deck
 	git diff --exit-code -- $(GENERATED) benches/loop.sp
+	tclsh design/section_forms.tcl design/captable.csv spice
 
 loop-deck:
 	tclsh benches/loop_deck.tcl
+
+# the OTA noise model that the synthesis reads, fitted to the OTA's .noise at fast_hot
+ota-noise: build/cells/ota.spice build/cells/bias.spice
+	signoff sim benches/characterise.toml ota_noise --corner fast_hot --out build/ota_noise
+	cp build/ota_noise/spec/ota_noise/fast_hot/ota_noise.txt design/ota_noise.txt
 
 # LEAF CELLS
 netlists: $(NETLISTS)
