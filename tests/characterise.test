@@ -199,19 +199,38 @@ foreach {name file message} {
 
 set good [characterise::read_params [file join $cases params_good.txt]]
 
+# Banks of the capacitor table at the tt unit, the damping bank that is not built at 0
+proc table_banks {} {
+    set values {}
+    dict for {index built} [characterise::built_banks] {
+        foreach bank {d c e k1 b a k2 cs} {
+            set units [expr {[dict exists $built $bank] ? [dict get $built $bank] : 0}]
+            dict set values s${index}_$bank [expr {$units * 53.045e-15}]
+        }
+    }
+    return $values
+}
+set banks [table_banks]
+set c2_units [dict get [characterise::built_banks] 2 c]
+
 test characterise-banks-1 {banks of a good run pass} -body {
-    characterise::check_banks $good
+    characterise::check_banks $banks
 } -result {}
 
 test characterise-banks-2 {a bank at twice its units fails} -body {
-    characterise::check_banks [dict replace $good s2_e [expr {2 * [dict get $good s2_e]}]]
-} -returnCodes error -match glob -result {*s2_e is * for 33 units*}
+    characterise::check_banks [dict replace $banks s2_c [expr {2 * [dict get $banks s2_c]}]]
+} -returnCodes error -match glob -result "*s2_c is * for $c2_units units*"
+
+test characterise-banks-5 {a damping bank that is not built but reads a capacitance fails} -body {
+    set absent [expr {[dict get $banks s1_e] == 0.0 ? "s1_e" : "s1_cs"}]
+    characterise::check_banks [dict replace $banks $absent 1e-13]
+} -returnCodes error -match glob -result {*for a bank that is not built*}
 
 # The odd bank is placed first and last in the table, so the spread is found in either place
 test characterise-banks-3 {one bank 5% high fails, first or last} -body {
     set out {}
     foreach name {s1_d s3_k2} {
-        set changed [dict replace $good $name [expr {1.05 * [dict get $good $name]}]]
+        set changed [dict replace $banks $name [expr {1.05 * [dict get $banks $name]}]]
         lappend out [catch {characterise::check_banks $changed} message] [string match {*spread from 53.05 to 55.70 fF} $message]
     }
     set out
@@ -220,7 +239,7 @@ test characterise-banks-3 {one bank 5% high fails, first or last} -body {
 test characterise-banks-4 {one bank 5% low fails, first or last} -body {
     set out {}
     foreach name {s1_d s3_k2} {
-        set changed [dict replace $good $name [expr {0.95 * [dict get $good $name]}]]
+        set changed [dict replace $banks $name [expr {0.95 * [dict get $banks $name]}]]
         lappend out [catch {characterise::check_banks $changed} message] [string match {*spread from 50.39 to 53.05 fF} $message]
     }
     set out

@@ -20,7 +20,7 @@ set sections [synth::read_captable [file join $root design captable.csv]]
 test sequencer-1.1 {bank capacitance is the count times the 5 um unit at 2 fF/um2 on 5.15 um sides} -body {
     set params [sequencer_bench::parameters $spec $sections]
     list [format %.5e [dict get $params s1_d]] [format %.5e [dict get $params s3_k2]]
-} -result {4.34969e-12 5.30450e-14}
+} -result {1.14577e-11 1.06090e-13}
 
 test sequencer-1.2 {every name of the parameter file, once} -body {
     set params [sequencer_bench::parameters $spec $sections]
@@ -51,7 +51,7 @@ test sequencer-1.4 {core coefficients place the synthesis' core poles} -body {
 test sequencer-1.5 {core input step has the sign of -K2 and its size} -body {
     set params [sequencer_bench::parameters $spec $sections]
     format %.5f [expr {[dict get $params s4_out_step] / [dict get $params s4_out_v1]}]
-} -result -0.09524
+} -result -0.09756
 
 test sequencer-1.6 {a table without the core fails} -body {
     sequencer_bench::parameters $spec [lrange $sections 0 2]
