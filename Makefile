@@ -7,7 +7,7 @@ CORNERS := tt slow_cold fast_hot
 CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high
 JOBS := $(shell nproc)
 
-.PHONY: all synth banks synth-check netlists rtl loop-deck layout layout-png plots check tests signoff characterise noise crossings mismatch response yield edge clean
+.PHONY: all synth banks synth-check netlists rtl loop-deck layout layout-png plots check tests signoff characterise noise noise-check crossings mismatch response yield edge clean
 
 all: synth netlists rtl
 	signoff sim signoff/jorvaf.toml tone --corner tt
@@ -111,6 +111,13 @@ mismatch: netlists rtl
 # output noise estimate from OTA .noise and kT/C, outside sign-off
 noise: netlists
 	for corner in $(CORNERS); do signoff sim benches/characterise.toml noise --corner $$corner --out build/noise_$$corner || exit 1; done
+
+# one section alone on transistors with seeded OTA noise, against the estimate, outside sign-off
+# NOISE_MS, NOISE_STEP_NS, NOISE_SEEDS and NOISE_JOBS set the runs (benches/noise_check.tcl).
+SECTION ?= biquad3
+CORNER ?= tt
+noise-check: netlists
+	NOISE_SECTION=$(SECTION) signoff sim benches/characterise.toml noise_check --corner $(CORNER) --out build/noise_check_$(SECTION)_$(CORNER)
 
 # MODEL RECORDS
 # the model's response from DC to 28 kHz at each corner, outside sign-off

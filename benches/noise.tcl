@@ -7,6 +7,7 @@ namespace eval noise {
     variable offset_limit_mv 50.0
 }
 source [file join $noise::root design synth.tcl]
+source [file join $noise::root design fold.tcl]
 
 proc noise::fail {message} {
     return -code error -errorcode {JORVAF NOISE} $message
@@ -161,73 +162,39 @@ proc noise::interpolate {frequencies values f} {
     expr {exp(log($v0) + $x * (log($v1) - log($v0)))}
 }
 
-# FOLD
-
-# The OTA input noise moves charge onto its summing node in every phase through the
-# capacitance on the node. What the integrating capacitor (and K2) take in one phase they
-# give back in the next, so the charge that stays each period is the switched capacitance
-# times the noise held at the end of p1. That is the charge of the kT/C estimate, and it
-# is folded to vout by the same gains: the white part as a sample a period, the flicker
-# part at its own frequency.
-#   otas: per section {beta1 variance1 beta2 variance2}, the sampled white variances in V^2
-#   flicker: input-referred flicker PSD at each noise point, V^2/Hz
-proc noise::estimate {spec sections otas flicker temperature unit ginv} {
-    variable boltzmann
-    set gains [synth::charge_gains $spec $sections $ginv]
-    # band_integral carries 2/fs a point, so a PSD comes in as S fs/2
-    set weights [lmap s $flicker { expr {$s * [dict get $spec fs_hz] / 2.0} }]
-    set ktc 0.0
-    set thermal 0.0
-    set low 0.0
-    set rows {}
-    foreach section $sections gain $gains ota $otas {
-        set switched [synth::switched_units [dict get $section caps]]
-        foreach node {0 1} {
-            set units [lindex $switched $node]
-            set integral [synth::band_integral $spec [lindex $gain $node]]
-            set variance [lindex $ota [expr {2 * $node + 1}]]
-            set part_ktc [expr {2.0 * $boltzmann * $temperature / $unit * $units * $integral}]
-            set part_thermal [expr {$units * $units * $variance * $integral}]
-            set part_flicker [expr {$units * $units * [synth::band_integral $spec [lindex $gain $node] $weights]}]
-            set ktc [expr {$ktc + $part_ktc}]
-            set thermal [expr {$thermal + $part_thermal}]
-            set low [expr {$low + $part_flicker}]
-            lappend rows [list [dict get $section cell].ota[expr {$node + 1}] $units \
-                [lindex $ota [expr {2 * $node}]] [expr {1e6 * sqrt($variance)}] \
-                [expr {1e6 * sqrt($part_thermal)}] [expr {1e6 * sqrt($part_flicker)}] [expr {1e6 * sqrt($part_ktc)}]]
-        }
-    }
-    dict create ktc_uv [expr {1e6 * sqrt($ktc)}] thermal_uv [expr {1e6 * sqrt($thermal)}] \
-        flicker_uv [expr {1e6 * sqrt($low)}] ota_uv [expr {1e6 * sqrt($thermal + $low)}] \
-        total_uv [expr {1e6 * sqrt($ktc + $thermal + $low)}] rows $rows
-}
-
 # LOADS
 
-# Feedback, input and load of every OTA at the end of p1, from design/loads.csv
+# Feedback factor and load of every OTA at the end of p1 and p2, from design/loads.csv,
+# as {ota {p1 {beta load_pf} p2 {beta load_pf}}}
 proc noise::read_loads {path} {
     set loads {}
     set header "ota,phase,feedback,input,load,fixed_pf,load_pf_cap_high"
     foreach row [synth::csv_rows $path $header "OTA loads"] {
         set line [lindex $row 1]
         lassign [split $line ,] ota phase feedback input - - load_pf
-        if {![string is integer -strict $feedback] || $feedback < 1 || ![string is integer -strict $input] ||
-            ![string is double -strict $load_pf] || $phase ni {p1 p2}} {
+        if {[llength [split $line ,]] != 7 || ![string is integer -strict $feedback] || $feedback < 1 ||
+            ![string is integer -strict $input] || $input < 0 || ![string is double -strict $load_pf] ||
+            $load_pf <= 0.0 || $phase ni {p1 p2}} {
             fail "$path: bad row '$line'"
         }
-        if {$phase eq "p1"} {
-            dict set loads $ota [dict create beta [expr {double($feedback) / ($feedback + $input)}] load_pf $load_pf]
-        }
+        if {[dict exists $loads $ota $phase]} { fail "$path: two $phase rows for $ota" }
+        dict set loads $ota $phase [dict create beta [expr {double($feedback) / ($feedback + $input)}] load_pf $load_pf]
     }
     if {![dict size $loads]} { fail "$path: no OTA loads" }
+    dict for {ota phases} $loads {
+        foreach phase {p1 p2} {
+            if {![dict exists $phases $phase]} { fail "$path: no $phase row for $ota" }
+        }
+    }
     return $loads
 }
 
 # DECK
 
-proc noise::deck {header netlist loads dir} {
+# .noise of the OTA and its open-loop gain under each load in load_pfs (gain_1.raw ...)
+proc noise::deck {header netlist load_pfs dir} {
     variable probe_load_pf
-    set out [list "* OTA input-referred noise and open-loop gain under each p1 load"]
+    set out [list "* OTA input-referred noise and open-loop gain under each of its loads"]
     lappend out ".include $header" ".include $netlist"
     # plain ngspice matrix solver: KLU breaks .noise
     lappend out ".options num_threads=1" ""
@@ -239,15 +206,15 @@ proc noise::deck {header netlist loads dir} {
     lappend out "let offset_mv = 1000*(v(out) - v(cm))" {echo "op_offset_mv: $&offset_mv"}
     lappend out "noise v(out) vin dec 20 1 1g 1" "setplot noise1" "write [file join $dir noise.raw]"
     set k 0
-    dict for {ota load} $loads {
+    foreach load_pf $load_pfs {
         incr k
-        lappend out "alter cload [dict get $load load_pf]p" "ac dec 20 1 1g" "write [file join $dir gain_$k.raw] v(out)"
+        lappend out "alter cload ${load_pf}p" "ac dec 20 1 1g" "write [file join $dir gain_$k.raw] v(out)"
     }
     lappend out ".endc" ".end"
     return "[join $out \n]\n"
 }
 
-# MAIN
+# SIMULATION
 
 proc noise::environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -256,27 +223,7 @@ proc noise::environment {name} {
     return $::env($name)
 }
 
-proc noise::run {} {
-    variable root
-    variable offset_limit_mv
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    set dir [environment SIGNOFF_DIR]
-    set temp_c [environment SIGNOFF_TEMP]
-    set cap [environment SIGNOFF_CAP]
-    if {![string is double -strict $temp_c]} { fail "SIGNOFF_TEMP '$temp_c' is not a number" }
-
-    set spec [synth::read_spec [file join $root design jorvaf.spec]]
-    set ginv [expr {pow(10.0, -[dict get $spec ota_gain_db] / 20.0)}]
-    set sections [synth::read_captable [file join $root design captable.csv]]
-    set loads [read_loads [file join $root design loads.csv]]
-
-    set deck_path [file join $dir noise.sp]
-    set fd [open $deck_path w]
-    puts -nonewline $fd [deck $header $netlist $loads $dir]
-    close $fd
-    foreach old [glob -nocomplain -directory $dir noise.raw gain_*.raw] { file delete $old }
-    set log_path [file join $dir noise.log]
+proc noise::ngspice {deck_path log_path} {
     if {[catch {exec ngspice -b $deck_path >$log_path 2>@1} message]} {
         fail "ngspice failed on $deck_path (see $log_path): $message"
     }
@@ -286,6 +233,24 @@ proc noise::run {} {
     if {[regexp -line {^.*\m(Error|error):.*$} $log line]} {
         fail "ngspice reported '[string trim $line]' (see $log_path)"
     }
+    return $log
+}
+
+# OTA spectra and the open-loop gain under each load of loads (as read_loads returns them),
+# as {offset_mv frequency thermal flicker gains {ota {p1 gain p2 gain}}}
+proc noise::ota_noise {header netlist loads dir} {
+    variable offset_limit_mv
+    set load_pfs {}
+    dict for {ota phases} $loads {
+        foreach phase {p1 p2} { lappend load_pfs [dict get $phases $phase load_pf] }
+    }
+    set deck_path [file join $dir noise.sp]
+    set fd [open $deck_path w]
+    puts -nonewline $fd [deck $header $netlist $load_pfs $dir]
+    close $fd
+    foreach old [glob -nocomplain -directory $dir noise.raw gain_*.raw] { file delete $old }
+    set log_path [file join $dir noise.log]
+    set log [ngspice $deck_path $log_path]
     if {![regexp {op_offset_mv: (\S+)} $log -> offset] || ![string is double -strict $offset]} {
         fail "no operating point in $log_path"
     }
@@ -296,33 +261,77 @@ proc noise::run {} {
     set spectra [input_spectra [read_raw [file join $dir noise.raw]]]
     set frequencies [dict get $spectra frequency]
     set thermal [lmap t [dict get $spectra total] f [dict get $spectra flicker] { expr {$t - $f} }]
-    set otas {}
+    set gains {}
     set k 0
-    foreach section $sections {
-        set row {}
-        foreach node {ota1 ota2} {
-            set name [dict get $section cell].$node
-            if {![dict exists $loads $name]} { fail "design/loads.csv has no p1 row for $name" }
+    dict for {ota phases} $loads {
+        foreach phase {p1 p2} {
             incr k
             set raw [read_raw [file join $dir gain_$k.raw]]
             if {[column $raw frequency] ne $frequencies} { fail "gain and noise frequencies differ" }
-            set beta [dict get $loads $name beta]
-            lappend row $beta [sampled_variance $frequencies $thermal [column $raw v(out)] $beta]
+            dict set gains $ota $phase [column $raw v(out)]
         }
-        lappend otas $row
     }
+    dict create offset_mv $offset frequency $frequencies thermal $thermal \
+        flicker [dict get $spectra flicker] gains $gains
+}
+
+# One OTA as fold::estimate takes it, from a thermal input PSD at the simulated frequencies
+# and a flicker PSD at the noise points
+proc noise::ota_terms {measured thermal flicker phases gains} {
+    set out [dict create flicker $flicker]
+    foreach phase {p1 p2} {
+        set beta [dict get $phases $phase beta]
+        dict set out beta_$phase $beta
+        dict set out held_$phase [sampled_variance [dict get $measured frequency] $thermal [dict get $gains $phase] $beta]
+    }
+    return $out
+}
+
+# MAIN
+
+proc noise::run {} {
+    variable root
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set dir [environment SIGNOFF_DIR]
+    set temp_c [environment SIGNOFF_TEMP]
+    set cap [environment SIGNOFF_CAP]
+    if {![string is double -strict $temp_c]} { fail "SIGNOFF_TEMP '$temp_c' is not a number" }
+
+    set spec [synth::read_spec [file join $root design jorvaf.spec]]
+    set synth::core_loss [dict get $spec core_charge_loss]
+    set ginv [expr {pow(10.0, -[dict get $spec ota_gain_db] / 20.0)}]
+    set sections [synth::read_captable [file join $root design captable.csv]]
+    set loads [read_loads [file join $root design loads.csv]]
+    foreach section $sections {
+        foreach node {ota1 ota2} {
+            if {![dict exists $loads [dict get $section cell].$node]} {
+                fail "design/loads.csv has no rows for [dict get $section cell].$node"
+            }
+        }
+    }
+
+    set measured [ota_noise $header $netlist $loads $dir]
+    set frequencies [dict get $measured frequency]
     set flicker [lmap point [synth::noise_points $spec] {
-        interpolate $frequencies [dict get $spectra flicker] [lindex $point 0]
+        interpolate $frequencies [dict get $measured flicker] [lindex $point 0]
+    }]
+    set otas [lmap section $sections {
+        lmap node {ota1 ota2} {
+            set name [dict get $section cell].$node
+            ota_terms $measured [dict get $measured thermal] $flicker [dict get $loads $name] \
+                [dict get $measured gains $name]
+        }
     }]
 
     set temperature [expr {$temp_c + 273.15}]
     set unit [synth::unit_farad $spec [dict get {typ tt tt tt high high low low} $cap]]
-    set result [estimate $spec $sections $otas $flicker $temperature $unit $ginv]
-    dict set result offset_mv $offset
+    set result [fold::estimate $spec $sections $otas $temperature $unit $ginv]
+    dict set result offset_mv [dict get $measured offset_mv]
     dict set result unit_ff [expr {$unit * 1e15}]
     dict set result temperature $temperature
-    dict set result flicker_1k [interpolate $frequencies [dict get $spectra flicker] 1000.0]
-    dict set result thermal_100k [interpolate $frequencies $thermal 1e5]
+    dict set result flicker_1k [interpolate $frequencies [dict get $measured flicker] 1000.0]
+    dict set result thermal_100k [interpolate $frequencies [dict get $measured thermal] 1e5]
     dict set result band [list [dict get $spec noise_low_hz] [dict get $spec noise_high_hz]]
     return $result
 }
@@ -336,9 +345,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "noise: an estimate at vout from %g to %g Hz, from OTA .noise and kT/C, because ngspice has no periodic noise analysis" {*}$band]
     puts [format "noise: %.1f K, unit %.1f fF, OTA offset %.2f mV, input flicker %.0f nV/rtHz at 1 kHz, thermal %.1f nV/rtHz at 100 kHz" \
         $temperature $unit_ff $offset_mv [expr {1e9 * sqrt($flicker_1k)}] [expr {1e9 * sqrt($thermal_100k)}]]
-    puts [format "%-18s %8s %6s %10s %10s %10s %10s" ota switched beta sample_uv thermal_uv flicker_uv ktc_uv]
+    puts [format "%-18s %8s %6s %9s %9s %10s %10s %10s %10s" \
+        ota switched beta held_p1 held_p2 p1_uv p2_uv flicker_uv ktc_uv]
     foreach row $rows {
-        puts [format "%-18s %8d %6.3f %10.1f %10.1f %10.1f %10.1f" {*}$row]
+        lassign $row name units beta held white low ktc
+        set part [dict get $parts $name]
+        puts [format "%-18s %8d %6.3f %9.1f %9.1f %10.1f %10.1f %10.1f %10.1f" $name $units $beta $held \
+            [dict get $part held_p2_uv] [dict get $part p1_uv] [dict get $part p2_uv] $low $ktc]
     }
     puts [format "noise_ktc_uvrms = %.1f" $ktc_uv]
     puts [format "noise_ota_thermal_uvrms = %.1f" $thermal_uv]

@@ -156,7 +156,8 @@ proc fold::check_otas {sections otas count} {
             }
             foreach key {beta_p1 held_p1 beta_p2 held_p2} {
                 set value [dict get $ota $key]
-                if {![string is double -strict $value] || $value < 0.0 || ($key in {beta_p1 beta_p2} && $value > 1.0)} {
+                if {![string is double -strict $value] || $value != $value || $value < 0.0 ||
+                    ($key in {beta_p1 beta_p2} && $value > 1.0)} {
                     fail "$name: $key '$value' is out of range"
                 }
             }
@@ -165,7 +166,9 @@ proc fold::check_otas {sections otas count} {
                 fail "$name: [llength $flicker] flicker values for $count noise points"
             }
             foreach value $flicker {
-                if {![string is double -strict $value] || $value < 0.0} { fail "$name: flicker '$value' is not a PSD" }
+                if {![string is double -strict $value] || $value != $value || $value < 0.0} {
+                    fail "$name: flicker '$value' is not a PSD"
+                }
             }
         }
     }

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches noise.tcl]
+source [file join $root benches noise_check.tcl]
 set cases [file join $root tests cases]
 set spec [synth::read_spec [file join $root design jorvaf.spec]]
 set ginv [expr {pow(10.0, -[dict get $spec ota_gain_db] / 20.0)}]
@@ -52,40 +52,147 @@ set sections [synth::read_captable [file join $root design captable.csv]]
 set unit [synth::unit_farad $spec tt]
 set temperature 300.0
 set kt [expr {$noise::boltzmann * $temperature}]
-set flat_zero [lrepeat [llength [synth::noise_points $spec]] 0.0]
+set points [synth::noise_points $spec]
+set flat_zero [lrepeat [llength $points] 0.0]
+
+proc ota {held_p1 held_p2 {flicker {}}} {
+    if {$flicker eq ""} { set flicker $::flat_zero }
+    dict create beta_p1 0.5 held_p1 $held_p1 beta_p2 0.9 held_p2 $held_p2 flicker $flicker
+}
 
 test noise-fold-1 {kT/C part is the synthesis's own estimate} -body {
-    set otas [lrepeat [llength $sections] {0.5 0.0 0.5 0.0}]
-    set result [noise::estimate $spec $sections $otas $flat_zero $temperature $unit $ginv]
+    set otas [lrepeat [llength $sections] [list [ota 0.0 0.0] [ota 0.0 0.0]]]
+    set result [fold::estimate $spec $sections $otas $temperature $unit $ginv]
     set expected [synth::noise_uv [synth::group_noise $spec $sections $ginv] $temperature $unit]
     list [near [dict get $result ktc_uv] $expected 1e-9] [dict get $result thermal_uv] [dict get $result flicker_uv]
 } -result {1 0.0 0.0}
 
-# A white sample of 2kT/(Cu N) on a node of N switched units has the charge variance
-# of that node's kT/C, 2kT N / Cu, so the OTA part equals the kT/C part
-test noise-fold-2 {white samples folded like the kT/C of the same charge} -body {
-    set otas [lmap section $sections {
-        lassign [synth::switched_units [dict get $section caps]] first second
-        list 0.5 [expr {2.0 * $kt / ($unit * $first)}] 0.5 [expr {2.0 * $kt / ($unit * $second)}]
-    }]
-    set result [noise::estimate $spec $sections $otas $flat_zero $temperature $unit $ginv]
-    list [near [dict get $result thermal_uv] [dict get $result ktc_uv] 1e-9] \
-        [near [dict get $result total_uv] [expr {sqrt(2.0) * [dict get $result ktc_uv]}] 1e-9]
+test noise-fold-2 {charge gains of both phases' equations are the synthesis's} -body {
+    set out {}
+    foreach section_gains [fold::cascade_gains $sections $ginv $points] reference [synth::charge_gains $spec $sections $ginv] {
+        set squared [fold::squared_gains $points $section_gains [dict get $spec fs_hz]]
+        set worst 0.0
+        foreach row $squared first [lindex $reference 0] second [lindex $reference 1] {
+            set worst [expr {max($worst, abs([lindex $row 0] / $first - 1.0), abs([lindex $row 1] / $second - 1.0))}]
+        }
+        lappend out [expr {$worst < 1e-9}]
+    }
+    set out
+} -result {1 1 1 1}
+
+# Hand-worked output term of biquad3 (E form, section 3): OTA2's p2 sample b2 leaves
+# out at b2 (B + K2)/B, E takes it and gives E (B + K2)/B b2 to the first summing node,
+# so it folds like a node-1 charge. The node-1 kT/C row holds 2kT/Cu (C + E + K1) of
+# that same charge gain. OTA1's p2 sample b1 is taken by A onto the second node, and
+# folds like the node-2 kT/C of A units.
+test noise-fold-3 {output term: E takes OTA2's p2 sample, A takes OTA1's} -body {
+    set held 1e-8
+    set caps [dict get [lindex $sections 2] caps]
+    set otas [lrepeat [llength $sections] [list [ota 0.0 0.0] [ota 0.0 0.0]]]
+    lset otas 2 [list [ota 0.0 $held] [ota 0.0 $held]]
+    set result [fold::estimate $spec $sections $otas $temperature $unit $ginv]
+    lassign [lindex [dict get $result rows] 4] - units1 - - white1 - ktc1
+    lassign [lindex [dict get $result rows] 5] - units2 - - white2 - ktc2
+    dict with caps {}
+    set charge_gain1 [expr {pow($ktc1 * 1e-6, 2) / (2.0 * $kt / $unit * $units1)}]
+    set charge_gain2 [expr {pow($ktc2 * 1e-6, 2) / (2.0 * $kt / $unit * $units2)}]
+    set expected2 [expr {1e6 * $E * ($B + $K2) / double($B) * sqrt($held * $charge_gain1)}]
+    set expected1 [expr {1e6 * $A * sqrt($held * $charge_gain2)}]
+    list [near $white2 $expected2 1e-3] [near $white1 $expected1 1e-3] [expr {$units2 == $A}]
+} -result {1 1 1}
+
+# The charge equations stepped period by period in time, ideal OTAs, white summing-node
+# samples. Returns the section output sampled at the end of p1.
+proc step_section {caps count held} {
+    foreach name {D C E K1 B A K2 Cs Ct} { set $name [expr {double([synth::cap $caps $name])}] }
+    lassign $held a1v b1v a2v b2v
+    set qd 0.0
+    set qb 0.0
+    set out {}
+    for {set n 0} {$n < $count} {incr n} {
+        lassign [check::normals 4] a1 b1 a2 b2
+        set a1 [expr {$a1 * sqrt($a1v)}]
+        set b1 [expr {$b1 * sqrt($b1v)}]
+        set a2 [expr {$a2 * sqrt($a2v)}]
+        set b2 [expr {$b2 * sqrt($b2v)}]
+        # p2: D alone on x1, B and K2 on x2
+        set w1 [expr {$b1 - $qd / $D}]
+        set w2 [expr {(($B + $K2) * $b2 - $qb) / $B}]
+        # p1: the switched plates join both nodes with the charge they carried in p2
+        set node2 [expr {$qb - $A * $w1 - $Ct * $w2}]
+        set v2 [expr {(($B + $Cs + $A + $K2 + $Ct) * $a2 - $node2) / ($B + $Cs)}]
+        set node1 [expr {$qd - $E * $w2}]
+        set v1 [expr {(($D + $K1 + $C + $E) * $a1 - $C * $v2 - $node1) / $D}]
+        set qd [expr {$D * ($a1 - $v1)}]
+        set qb [expr {($B + $K2) * $a2 - $B * $v2}]
+        lappend out $v2
+    }
+    return $out
+}
+
+# 16384 periods hold about 900 bins in the band, so the band variance is known to about 5%
+foreach {name index held} {
+    e-ota2 2 {0.0 0.0 1e-8 1e-8}
+    e-ota1 2 {1e-8 1e-8 0.0 0.0}
+    core-ota2 3 {0.0 0.0 1e-8 1e-8}
+} {
+    test noise-fold-time-$name "one section's output noise stepped in time, $name" -body {
+        expr {srand(7)}
+        set section [lindex $sections $index]
+        lassign $held a1 b1 a2 b2
+        set result [fold::section_estimate $spec $section [list [ota $a1 $b1] [ota $a2 $b2]] 0.0]
+        set expected [expr {hypot([dict get $result ota1 white_uv], [dict get $result ota2 white_uv])}]
+        set samples [lrange [step_section [dict get $section caps] 16896 $held] 512 end]
+        set got [expr {1e6 * sqrt([check::band_variance $samples [dict get $spec fs_hz] 300.0 3400.0])}]
+        list [near $got $expected 0.1] [format %.0f $expected] [format %.0f $got]
+    } -match glob -result {1 *}
+}
+
+test noise-fold-flicker {slow noise held in both phases adds as one voltage} -body {
+    # an OTA2 offset leaves an E-form section's output unmoved, because the first
+    # integrator holds C V2 = E V2, so its flicker gain falls toward DC
+    set section [lindex $sections 2]
+    set flicker [lmap point $points { expr {1e-12 / [lindex $point 0]} }]
+    set result [fold::section_estimate $spec $section [list [ota 0.0 0.0] [ota 0.0 0.0 $flicker]] $ginv]
+    set gains [lindex [fold::cascade_gains [list $section] $ginv [synth::frequency_points {1.0 300.0} 56000.0]] 0]
+    set squared [fold::squared_gains [synth::frequency_points {1.0 300.0} 56000.0] $gains 56000.0]
+    list [expr {[dict get $result ota2 flicker_uv] > 0.0}] [expr {[lindex $squared 0 7] < 1e-3 * [lindex $squared 1 7]}]
 } -result {1 1}
 
-# A sampled white sequence of variance v has the one-sided PSD 2v/fs
-test noise-fold-3 {a flat in-band PSD of 2v/fs folds like white samples of variance v} -body {
-    set variance 1e-9
-    set white [noise::estimate $spec $sections [lrepeat [llength $sections] [list 0.5 $variance 0.5 $variance]] \
-        $flat_zero $temperature $unit $ginv]
-    set flat [lrepeat [llength $flat_zero] [expr {2.0 * $variance / [dict get $spec fs_hz]}]]
-    set low [noise::estimate $spec $sections [lrepeat [llength $sections] {0.5 0.0 0.5 0.0}] \
-        $flat $temperature $unit $ginv]
-    set double [noise::estimate $spec $sections [lrepeat [llength $sections] {0.5 0.0 0.5 0.0}] \
-        [lmap s $flat { expr {4.0 * $s} }] $temperature $unit $ginv]
-    list [near [dict get $low flicker_uv] [dict get $white thermal_uv] 1e-9] \
-        [near [dict get $double flicker_uv] [expr {2.0 * [dict get $low flicker_uv]}] 1e-9]
-} -result {1 1}
+foreach {name change pattern} {
+    pairs      {set otas [lrange $otas 1 end]}                      {*3 OTA pairs for 4 sections*}
+    key        {lset otas 0 0 [dict remove [lindex $otas 0 0] held_p2]} {*biquad1.ota1: no held_p2*}
+    negative   {lset otas 1 1 [dict replace [lindex $otas 1 1] held_p1 -1e-9]} {*biquad2.ota2: held_p1*out of range*}
+    beta       {lset otas 1 0 [dict replace [lindex $otas 1 0] beta_p2 1.5]} {*biquad2.ota1: beta_p2*out of range*}
+    flicker    {lset otas 3 1 [dict replace [lindex $otas 3 1] flicker {1e-15 2e-15}]} {*biquad_ppf.ota2: 2 flicker values*}
+    text       {lset otas 2 0 [dict replace [lindex $otas 2 0] held_p1 nan]} {*biquad3.ota1: held_p1 'nan'*}
+} {
+    test noise-fold-garbled-$name "a garbled OTA input fails: $name" -body {
+        set otas [lrepeat [llength $sections] [list [ota 0.0 0.0] [ota 0.0 0.0]]]
+        eval $change
+        set failed [catch {fold::estimate $spec $sections $otas $temperature $unit $ginv} message]
+        list $failed [string match $pattern $message]
+    } -result {1 1}
+}
+
+# LOADS
+
+test noise-loads-1 {both phases of every OTA from design/loads.csv} -body {
+    set loads [noise::read_loads [file join $root design loads.csv]]
+    list [dict size $loads] [format %.4f [dict get $loads biquad3.ota2 p1 beta]] \
+        [format %.4f [dict get $loads biquad3.ota1 p2 beta]] [dict get $loads biquad3.ota2 p2 load_pf]
+} -result {8 0.8667 1.0000 4.907}
+
+foreach {name file pattern} {
+    no-p2   loads_no_p2.csv   {*no p2 row for biquad1.ota2*}
+    twice   loads_twice.csv   {*two p1 rows for biquad1.ota1*}
+    text    loads_text.csv    {*bad row*}
+} {
+    test noise-loads-$name "a garbled load table fails: $name" -body {
+        set failed [catch {noise::read_loads [file join $cases $file]} message]
+        list $failed [string match $pattern $message]
+    } -result {1 1}
+}
 
 # MISSING AND GARBLED OUTPUT
 
