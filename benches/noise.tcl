@@ -287,6 +287,73 @@ proc noise::ota_terms {measured thermal flicker phases gains} {
     return $out
 }
 
+# What a first integrator fails to follow of an OTA2's output noise in p1, as the
+# residual keys of fold::residuals. receivers: {c {gain beta} k {gain beta}}, the OTA1
+# behind C and the one behind the next section's K1 (absent after the last section).
+proc noise::residual_terms {frequencies thermal gain beta receivers} {
+    set sums [dict create residual_c 0.0 residual_c_cross 0.0 residual_k 0.0 residual_k_cross 0.0 residual_ck 0.0]
+    set last {}
+    for {set p 0} {$p < [llength $frequencies]} {incr p} {
+        # output noise density: S |A / (1 + beta A)|^2
+        lassign [lindex $gain $p] re im
+        set dr [expr {1.0 + $beta * $re}]
+        set di [expr {$beta * $im}]
+        set density [expr {[lindex $thermal $p] * ($re * $re + $im * $im) / ($dr * $dr + $di * $di)}]
+        # G = (1 - beta_r) / (1 + beta_r A_r) of each receiver
+        set g {}
+        foreach key {c k} {
+            if {![dict exists $receivers $key]} {
+                dict set g $key {0.0 0.0}
+                continue
+            }
+            lassign [dict get $receivers $key] receiver_gain receiver_beta
+            lassign [lindex $receiver_gain $p] rr ri
+            set nr [expr {1.0 + $receiver_beta * $rr}]
+            set ni [expr {$receiver_beta * $ri}]
+            set scale [expr {(1.0 - $receiver_beta) / ($nr * $nr + $ni * $ni)}]
+            dict set g $key [list [expr {$scale * $nr}] [expr {-$scale * $ni}]]
+        }
+        lassign [dict get $g c] cr ci
+        lassign [dict get $g k] kr ki
+        set values [list [expr {$density * ($cr * $cr + $ci * $ci)}] [expr {$density * $beta * $cr}] \
+            [expr {$density * ($kr * $kr + $ki * $ki)}] [expr {$density * $beta * $kr}] \
+            [expr {$density * ($cr * $kr + $ci * $ki)}]]
+        if {$last ne ""} {
+            set step [expr {[lindex $frequencies $p] - [lindex $frequencies [expr {$p - 1}]]}]
+            foreach key [dict keys $sums] value $values previous $last {
+                dict set sums $key [expr {[dict get $sums $key] + 0.5 * ($value + $previous) * $step}]
+            }
+        }
+        set last $values
+    }
+    return $sums
+}
+
+# Every OTA of the cascade as fold::estimate takes it
+proc noise::cascade_terms {sections loads measured thermal flicker} {
+    set frequencies [dict get $measured frequency]
+    set otas {}
+    set count [llength $sections]
+    for {set i 0} {$i < $count} {incr i} {
+        set cell [dict get [lindex $sections $i] cell]
+        set pair {}
+        foreach node {ota1 ota2} {
+            set name $cell.$node
+            lappend pair [ota_terms $measured $thermal $flicker [dict get $loads $name] [dict get $measured gains $name]]
+        }
+        set receivers [dict create c [list [dict get $measured gains $cell.ota1 p1] [dict get $loads $cell.ota1 p1 beta]]]
+        if {$i + 1 < $count} {
+            set next [dict get [lindex $sections [expr {$i + 1}]] cell].ota1
+            dict set receivers k [list [dict get $measured gains $next p1] [dict get $loads $next p1 beta]]
+        }
+        set residuals [residual_terms $frequencies $thermal [dict get $measured gains $cell.ota2 p1] \
+            [dict get $loads $cell.ota2 p1 beta] $receivers]
+        lset pair 1 [dict merge [lindex $pair 1] $residuals]
+        lappend otas $pair
+    }
+    return $otas
+}
+
 # MAIN
 
 proc noise::run {} {
@@ -316,13 +383,7 @@ proc noise::run {} {
     set flicker [lmap point [synth::noise_points $spec] {
         interpolate $frequencies [dict get $measured flicker] [lindex $point 0]
     }]
-    set otas [lmap section $sections {
-        lmap node {ota1 ota2} {
-            set name [dict get $section cell].$node
-            ota_terms $measured [dict get $measured thermal] $flicker [dict get $loads $name] \
-                [dict get $measured gains $name]
-        }
-    }]
+    set otas [cascade_terms $sections $loads $measured [dict get $measured thermal] $flicker]
 
     set temperature [expr {$temp_c + 273.15}]
     set unit [synth::unit_farad $spec [dict get {typ tt tt tt high high low low} $cap]]
@@ -342,7 +403,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     dict with result {}
-    puts [format "noise: an estimate at vout from %g to %g Hz, from OTA .noise and kT/C, because ngspice has no periodic noise analysis" {*}$band]
+    puts [format "noise: an estimate at vout from %g to %g Hz, from OTA .noise folded through both clock phases and kT/C, because ngspice has no periodic noise analysis" {*}$band]
     puts [format "noise: %.1f K, unit %.1f fF, OTA offset %.2f mV, input flicker %.0f nV/rtHz at 1 kHz, thermal %.1f nV/rtHz at 100 kHz" \
         $temperature $unit_ff $offset_mv [expr {1e9 * sqrt($flicker_1k)}] [expr {1e9 * sqrt($thermal_100k)}]]
     puts [format "%-18s %8s %6s %9s %9s %10s %10s %10s %10s" \

@@ -12,6 +12,7 @@ namespace eval check {
         NOISE_STEP_NS 50
         NOISE_SEEDS {1 2}
         NOISE_JOBS 3
+        NOISE_PARTS {ota1_white ota1_flicker ota2_white ota2_flicker}
     }
     variable flicker_step 1e-6  ;# flicker source points
     variable flicker_poles {3.0 3e5 3}  ;# lowest and highest pole in Hz, poles a decade
@@ -86,25 +87,75 @@ proc check::band_variance {values fs low high} {
     expr {2.0 * $sum / ($n * $power)}
 }
 
-# Output samples from a wrdata table: v(out) - v(vcm) at first + k period, count of them
+# Output samples from a wrdata table: v(out) - v(vcm) at first + k period, count of them.
+# A table that also holds the summing nodes has a row every half period, the end of p1
+# first and then the end of p2.
 proc check::samples {path first period count} {
+    lindex [read_samples $path $first $period $count] 0
+}
+
+proc check::read_samples {path first period count} {
     set table [measure::read_table $path]
-    set times [measure::column $table [lindex [dict get $table names] 0]]
-    set out [measure::column $table v(out)]
-    set vcm [measure::column $table v(vcm)]
-    if {[llength $times] != $count} {
-        fail "$path: [llength $times] samples where the run should give $count"
+    set names [dict get $table names]
+    set times [measure::column $table [lindex $names 0]]
+    set nodes [expr {"v(xdut.x1)" in $names}]
+    set rows [expr {$nodes ? 2 * $count - 1 : $count}]
+    set step [expr {$nodes ? $period / 2.0 : $period}]
+    if {[llength $times] != $rows} {
+        fail "$path: [expr {$nodes ? ([llength $times] + 1) / 2 : [llength $times]}] samples where the run should give $count"
     }
-    set values {}
     set k 0
-    foreach t $times o $out c $vcm {
-        if {abs($t - ($first + $k * $period)) > 1e-9} {
+    foreach t $times {
+        if {abs($t - ($first + $k * $step)) > 1e-9} {
             fail "$path: sample $k at $t s is off the sampling instants"
         }
-        lappend values [expr {$o - $c}]
         incr k
     }
-    return $values
+    set vcm [measure::column $table v(vcm)]
+    set out {}
+    set held [dict create x1_p1 {} x1_p2 {} x2_p1 {} x2_p2 {}]
+    set k 0
+    foreach o [measure::column $table v(out)] c $vcm {
+        if {$k % ($nodes ? 2 : 1) == 0} { lappend out [expr {$o - $c}] }
+        incr k
+    }
+    if {$nodes} {
+        foreach node {x1 x2} {
+            set k 0
+            foreach x [measure::column $table v(xdut.$node)] c $vcm {
+                dict lappend held ${node}_p[expr {$k % 2 + 1}] [expr {$x - $c}]
+                incr k
+            }
+        }
+    }
+    list $out $held
+}
+
+# Variance about a straight-line fit
+proc check::variance {values} {
+    set n [llength $values]
+    if {$n < 16} { fail "$n samples are too few for a variance" }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    set k 0
+    foreach y $values {
+        set sx [expr {$sx + $k}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $k * $k}]
+        set sxy [expr {$sxy + $k * $y}]
+        incr k
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set offset [expr {($sy - $slope * $sx) / $n}]
+    set sum 0.0
+    set k 0
+    foreach y $values {
+        set sum [expr {$sum + ($y - $offset - $slope * $k) ** 2}]
+        incr k
+    }
+    expr {$sum / ($n - 2)}
 }
 
 # SOURCES
@@ -258,9 +309,10 @@ proc check::deck {header netlist dir section next sources first last step} {
             "rsrc$node src$node 0 1meg" "enz$node nz$node vcm src$node 0 1"
     }
     lappend out "" ".ic v(xdut.x1)={vdd/2} v(xdut.v1)={vdd/2} v(xdut.x2)={vdd/2} v(out)={vdd/2}" \
-        ".save v(out) v(vcm)" [format ".tran %.9e %.9e %.9e %.3e" [expr {1.0 / 56e3}] $last $first $step] ""
-    lappend out ".control" "run" "linearize v(out) v(vcm)" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata [file join $dir out.data] v(out) v(vcm)" ".endc" ".end"
+        "* a point at the end of each phase" \
+        ".save v(out) v(vcm) v(xdut.x1) v(xdut.x2)" [format ".tran %.9e %.9e %.9e %.3e" [expr {0.5 / 56e3}] $last $first $step] ""
+    lappend out ".control" "run" "linearize v(out) v(vcm) v(xdut.x1) v(xdut.x2)" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata [file join $dir out.data] v(out) v(vcm) v(xdut.x1) v(xdut.x2)" ".endc" ".end"
     return "[join $out \n]\n"
 }
 
@@ -384,9 +436,7 @@ proc check::run {} {
     set flat [lrepeat [llength $frequencies] $white]
     set flicker [lmap point [synth::noise_points $spec] { flicker_psd $k_flicker [lindex $point 0] }]
     set zero [lrepeat [llength $flicker] 0.0]
-    set pair [lmap node {ota1 ota2} {
-        noise::ota_terms $measured $flat $flicker [dict get $loads $cell.$node] [dict get $measured gains $cell.$node]
-    }]
+    set pair [lindex [noise::cascade_terms [list $section] $own $measured $flat $flicker] 0]
     set estimate [fold::section_estimate $spec $section $pair $ginv]
 
     # sampling instants: the end of p1, where the next stage takes the output
@@ -399,8 +449,13 @@ proc check::run {} {
     write [file join $dir section.spice] [noisy_section $cell]
     set runs {}
     set cases {}
+    set parts [setting NOISE_PARTS]
+    foreach item $parts {
+        if {$item ni {ota1_white ota1_flicker ota2_white ota2_flicker}} { fail "NOISE_PARTS: unknown run '$item'" }
+    }
     foreach node {ota1 ota2} {
         foreach part {white flicker} {
+            if {"${node}_$part" ni $parts} continue
             foreach seed $seeds {
                 # a seed per OTA and part, so no two runs share a sequence
                 set stream [expr {1000 * $seed + 10 * [string index $node end] + ($part eq "flicker")}]
@@ -485,13 +540,32 @@ proc check::run {} {
 
     set floor [band_variance [samples [file join $dir floor out.data] $first $period $count] $fs $low $high]
     set results {}
+    set held {}
     foreach item $cases {
         lassign $item name node part seed stream run_dir
-        set variance [band_variance [samples [file join $run_dir out.data] $first $period $count] $fs $low $high]
+        lassign [read_samples [file join $run_dir out.data] $first $period $count] values nodes
+        set variance [band_variance $values $fs $low $high]
         dict lappend results ${node}_$part [list $seed $stream $variance]
+        if {$part eq "white" && [llength [dict get $nodes x1_p1]]} {
+            foreach key [dict keys $nodes] {
+                set earlier [expr {[dict exists $held $node $key] ? [dict get $held $node $key] : {}}]
+                dict set held $node $key [linsert $earlier end [variance [dict get $nodes $key]]]
+            }
+        }
     }
+
+    # the model's held variances at the summing nodes; OTA2's output moves x1 by what OTA1
+    # does not follow, C/(C + E + K1) of the residual through C
+    set caps [dict get $section caps]
+    lassign $pair ota1 ota2
+    set share [expr {double([synth::cap $caps C]) / ([synth::cap $caps C] + [synth::cap $caps E] + [synth::cap $caps K1])}]
+    set model_held [dict create \
+        ota1 [dict create x1_p1 [dict get $ota1 held_p1] x1_p2 [dict get $ota1 held_p2]] \
+        ota2 [dict create x2_p1 [dict get $ota2 held_p1] x2_p2 [dict get $ota2 held_p2] \
+            x1_p1 [expr {$share * $share * [dict get $ota2 residual_c]}]]]
     dict create cell $cell corner [noise::environment SIGNOFF_CORNER] white $white k_flicker $k_flicker \
         estimate $estimate results $results floor $floor sizing $sizing seconds $seconds wall $wall \
+        held $held model_held $model_held \
         count $count first $first step $step length $length settle $settle
 }
 
@@ -511,6 +585,10 @@ proc check::report {result} {
     set totals {}
     foreach node {ota1 ota2} {
         foreach part {white flicker} {
+            if {![dict exists $results ${node}_$part]} {
+                dict lappend totals $node 0.0 0.0
+                continue
+            }
             set runs [dict get $results ${node}_$part]
             set values [lmap run $runs { expr {1e6 * sqrt(max([lindex $run 2] - $floor, 0.0))} }]
             set mean [expr {sqrt([tcl::mathop::+ {*}[lmap v $values { expr {$v * $v} }]] / [llength $values])}]
@@ -525,6 +603,17 @@ proc check::report {result} {
         set got [expr {hypot($w, $f)}]
         set expected [expr {hypot($ew, $ef)}]
         puts [format "%-6s %-8s %-10s %12.1f %10s %12.1f %7.3f" $node both - $got - $expected [expr {$got / $expected}]]
+    }
+    if {[dict size $held]} {
+        puts [format "%-6s %-6s %16s %14s %7s" ota node measured_uv model_uv ratio]
+        dict for {node keys} $held {
+            dict for {key values} $keys {
+                if {![dict exists $model_held $node $key]} continue
+                set got [expr {1e6 * sqrt([tcl::mathop::+ {*}$values] / [llength $values])}]
+                set expected [expr {1e6 * sqrt([dict get $model_held $node $key])}]
+                puts [format "%-6s %-6s %16.1f %14.1f %7.3f" $node $key $got $expected [expr {$expected > 0 ? $got / $expected : 0.0}]]
+            }
+        }
     }
     puts "check: run times in s, [join [lmap {name time} $seconds { format "%s %.0f" $name $time }] {, }]"
     puts [format "check: %.0f s of wall time" $wall]

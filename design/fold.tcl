@@ -9,8 +9,11 @@ namespace eval fold {
     variable boltzmann 1.380649e-23
     variable pi [expr {acos(-1.0)}]
     # unit inputs of a section: its input at the end of p1 (x) and of p2 (y), each OTA's
-    # summing-node noise at the end of p1 (a) and p2 (b), and a charge on each summing node
-    variable inputs {x y a1 b1 a2 b2 q1 q2}
+    # summing-node noise at the end of p1 (a) and p2 (b), a charge on each summing node, and
+    # the part of an output's noise that the first integrator fails to follow through C (uc)
+    # and through K1 (uk)
+    variable inputs {x y a1 b1 a2 b2 q1 q2 uc uk}
+    variable residual_keys {residual_c residual_c_cross residual_k residual_k_cross residual_ck}
     variable ota_keys {beta_p1 held_p1 beta_p2 held_p2 flicker}
 }
 
@@ -91,6 +94,8 @@ proc fold::section_transfers {caps ginv points} {
         lappend rows [list $r2r 0.0 [expr {-$E * $r2r}] 0.0 [expr {-$Ct * $r2r}] 0.0]
         lappend rows {0.0 0.0 1.0 0.0 0.0 0.0}
         lappend rows {0.0 0.0 0.0 0.0 1.0 0.0}
+        lappend rows [list 0.0 0.0 [expr {-$C}] 0.0 0.0 0.0]
+        lappend rows [list 0.0 0.0 [expr {-$K1}] 0.0 0.0 0.0]
 
         set values {}
         foreach row $rows {
@@ -161,6 +166,13 @@ proc fold::check_otas {sections otas count} {
                     fail "$name: $key '$value' is out of range"
                 }
             }
+            foreach key [lmap key $fold::residual_keys { expr {[dict exists $ota $key] ? $key : [continue]} }] {
+                set value [dict get $ota $key]
+                if {![string is double -strict $value] || $value != $value ||
+                    ($key in {residual_c residual_k} && $value < 0.0)} {
+                    fail "$name: $key '$value' is out of range"
+                }
+            }
             set flicker [dict get $ota flicker]
             if {[llength $flicker] != $count} {
                 fail "$name: [llength $flicker] flicker values for $count noise points"
@@ -182,7 +194,7 @@ proc fold::squared_gains {points section_gains fs} {
     set out {}
     foreach point $points values $section_gains {
         set f [lindex $point 0]
-        lassign [lrange $values 4 end] a1r a1i b1r b1i a2r a2i b2r b2i q1r q1i q2r q2i
+        lassign [lrange $values 4 19] a1r a1i b1r b1i a2r a2i b2r b2i q1r q1i q2r q2i
         set hr [expr {cos($pi * $f / $fs)}]
         set hi [expr {-sin($pi * $f / $fs)}]
         set f1r [expr {$a1r + $b1r * $hr - $b1i * $hi}]
@@ -202,12 +214,51 @@ proc fold::column {rows index} {
     lmap row $rows { lindex $row $index }
 }
 
+# Output noise that C and the next section's K1 take in p1 reaches their integrators only
+# as far as the first OTA there follows it, because the summing node moves with what the
+# OTA cannot follow and keeps that charge off D. The rest, u = G o with
+# G = (1 - beta) / (1 + beta A) of the receiving OTA, enters as its own input, correlated
+# with the output sample o = a2 / beta2. An OTA2 dict may carry, in V^2:
+#   residual_c, residual_k            variance of u through C and through the next K1
+#   residual_c_cross, residual_k_cross  covariance of a2 with u
+#   residual_ck                       covariance of the two u
+# Without them both integrators are taken to follow exactly.
+proc fold::residuals {ota} {
+    variable residual_keys
+    lmap key $residual_keys { expr {[dict exists $ota $key] ? [dict get $ota $key] : 0.0} }
+}
+
+# Band integral of the p1 white noise of OTA2 of a section, from the gains of a2 and uc in
+# that section and of uk in the next one (gains: {point {re im ...}} in fold::inputs order)
+proc fold::ota2_p1 {spec ota gains next} {
+    lassign [residuals $ota] vc cc vk ck ckk
+    set va [dict get $ota held_p1]
+    set values {}
+    foreach point_gains $gains next_gains [expr {$next eq "" ? [lrepeat [llength $gains] {}] : $next}] {
+        lassign [lrange $point_gains 8 9] ar ai
+        lassign [lrange $point_gains 16 17] cr ci
+        if {[llength $next_gains]} {
+            lassign [lrange $next_gains 18 19] kr ki
+        } else {
+            set kr 0.0
+            set ki 0.0
+        }
+        lappend values [expr {$va * ($ar * $ar + $ai * $ai) + $vc * ($cr * $cr + $ci * $ci) + $vk * ($kr * $kr + $ki * $ki) +
+            2.0 * $cc * ($ar * $cr + $ai * $ci) + 2.0 * $ck * ($ar * $kr + $ai * $ki) + 2.0 * $ckk * ($cr * $kr + $ci * $ki)}]
+    }
+    synth::band_integral $spec $values
+}
+
 # Variances (V^2) of one OTA at the output: white from the p1 and p2 samples and flicker
-proc fold::ota_variances {spec squared node ota} {
+proc fold::ota_variances {spec squared node ota gains next} {
     set offset [expr {$node == 0 ? 2 : 4}]
     set fs [dict get $spec fs_hz]
     set weights [lmap s [dict get $ota flicker] { expr {$s * $fs / 2.0} }]
-    set p1 [expr {[dict get $ota held_p1] * [synth::band_integral $spec [column $squared $offset]]}]
+    if {$node == 0} {
+        set p1 [expr {[dict get $ota held_p1] * [synth::band_integral $spec [column $squared $offset]]}]
+    } else {
+        set p1 [ota2_p1 $spec $ota $gains $next]
+    }
     set p2 [expr {[dict get $ota held_p2] * [synth::band_integral $spec [column $squared [expr {$offset + 1}]]]}]
     set flicker [synth::band_integral $spec [column $squared [expr {6 + $node}]] $weights]
     list $p1 $p2 $flicker
@@ -222,8 +273,9 @@ proc fold::switched_units {caps} {
 # beta_p1, held_p1, beta_p2, held_p2 (feedback factor and white variance in V^2 at the
 # summing node at the end of each phase) and flicker (input-referred PSD in V^2/Hz at
 # every point of synth::noise_points). The output noise that C, E, Cs, Ct and the next
-# section take follows from the held summing-node noise and the capacitors, so no
-# further key is needed. The beta keys are only reported.
+# section take follows from the held summing-node noise and the capacitors. The
+# residual keys of fold::residuals, where given, count what the first integrators fail
+# to follow. The beta keys are only reported.
 proc fold::estimate {spec sections otas temperature unit ginv} {
     variable boltzmann
     set points [synth::noise_points $spec]
@@ -236,13 +288,16 @@ proc fold::estimate {spec sections otas temperature unit ginv} {
     set low 0.0
     set rows {}
     set parts {}
-    foreach section $sections pair $otas section_gains [cascade_gains $sections $ginv $points] {
+    set gains [cascade_gains $sections $ginv $points]
+    set index 0
+    foreach section $sections pair $otas section_gains $gains {
+        incr index
         set squared [squared_gains $points $section_gains $fs]
         set switched [switched_units [dict get $section caps]]
         foreach node {0 1} ota $pair {
             set units [lindex $switched $node]
             set part_ktc [expr {$ktc_scale * $units * [synth::band_integral $spec [column $squared $node]]}]
-            lassign [ota_variances $spec $squared $node $ota] p1 p2 part_flicker
+            lassign [ota_variances $spec $squared $node $ota $section_gains [lindex $gains $index]] p1 p2 part_flicker
             set ktc [expr {$ktc + $part_ktc}]
             set thermal [expr {$thermal + $p1 + $p2}]
             set low [expr {$low + $part_flicker}]
@@ -260,7 +315,7 @@ proc fold::estimate {spec sections otas temperature unit ginv} {
 
 # One section at its own output (V2 at the end of p1), each OTA and each part on its own.
 # The next stage counts through the held variances, which come from the OTA under its
-# loads. Returns {ota1 {white_uv p1_uv p2_uv flicker_uv total_uv} ota2 {...}}.
+# loads, and its K1 takes nothing here, because the output is read directly. Returns {ota1 {white_uv p1_uv p2_uv flicker_uv total_uv} ota2 {...}}.
 proc fold::section_estimate {spec section pair ginv} {
     set points [synth::noise_points $spec]
     check_otas [list $section] [list $pair] [llength $points]
@@ -268,7 +323,7 @@ proc fold::section_estimate {spec section pair ginv} {
     set squared [squared_gains $points $gains [dict get $spec fs_hz]]
     set out {}
     foreach node {0 1} ota $pair {
-        lassign [ota_variances $spec $squared $node $ota] p1 p2 flicker
+        lassign [ota_variances $spec $squared $node $ota $gains {}] p1 p2 flicker
         dict set out ota[expr {$node + 1}] [dict create white_uv [expr {1e6 * sqrt($p1 + $p2)}] \
             p1_uv [expr {1e6 * sqrt($p1)}] p2_uv [expr {1e6 * sqrt($p2)}] flicker_uv [expr {1e6 * sqrt($flicker)}] \
             total_uv [expr {1e6 * sqrt($p1 + $p2 + $flicker)}]]

@@ -103,7 +103,7 @@ test noise-fold-3 {output term: E takes OTA2's p2 sample, A takes OTA1's} -body 
 
 # The charge equations stepped period by period in time, ideal OTAs, white summing-node
 # samples. Returns the section output sampled at the end of p1.
-proc step_section {caps count held} {
+proc step_section {caps count held {untracked 0}} {
     foreach name {D C E K1 B A K2 Cs Ct} { set $name [expr {double([synth::cap $caps $name])}] }
     lassign $held a1v b1v a2v b2v
     set qd 0.0
@@ -122,23 +122,29 @@ proc step_section {caps count held} {
         set node2 [expr {$qb - $A * $w1 - $Ct * $w2}]
         set v2 [expr {(($B + $Cs + $A + $K2 + $Ct) * $a2 - $node2) / ($B + $Cs)}]
         set node1 [expr {$qd - $E * $w2}]
-        set v1 [expr {(($D + $K1 + $C + $E) * $a1 - $C * $v2 - $node1) / $D}]
-        set qd [expr {$D * ($a1 - $v1)}]
+        # with untracked set, C takes the output without OTA2's p1 noise
+        set taken [expr {$v2 - $untracked * $a2 * ($B + $Cs + $A + $K2 + $Ct) / ($B + $Cs)}]
+        set qd [expr {$node1 - ($C + $E + $K1) * $a1 + $C * $taken}]
         set qb [expr {($B + $K2) * $a2 - $B * $v2}]
         lappend out $v2
     }
     return $out
 }
 
+# An F-form section of the Q 0.68 poles: Cs across the second integrator and no E
+set f_form [dict create cell biquad3 caps {D 72 C 20 K1 17 B 117 A 17 K2 1 Cs 22}]
+
 # 16384 periods hold about 900 bins in the band, so the band variance is known to about 5%
 foreach {name index held} {
     e-ota2 2 {0.0 0.0 1e-8 1e-8}
     e-ota1 2 {1e-8 1e-8 0.0 0.0}
+    f-ota2 f {0.0 0.0 1e-8 1e-8}
+    f-ota1 f {1e-8 1e-8 0.0 0.0}
     core-ota2 3 {0.0 0.0 1e-8 1e-8}
 } {
     test noise-fold-time-$name "one section's output noise stepped in time, $name" -body {
         expr {srand(7)}
-        set section [lindex $sections $index]
+        set section [expr {$index eq "f" ? $f_form : [lindex $sections $index]}]
         lassign $held a1 b1 a2 b2
         set result [fold::section_estimate $spec $section [list [ota $a1 $b1] [ota $a2 $b2]] 0.0]
         set expected [expr {hypot([dict get $result ota1 white_uv], [dict get $result ota2 white_uv])}]
@@ -147,6 +153,24 @@ foreach {name index held} {
         list [near $got $expected 0.1] [format %.0f $expected] [format %.0f $got]
     } -match glob -result {1 *}
 }
+
+# A first integrator that follows none of OTA2's output noise: the residual through C is
+# the whole output sample o = a2/beta, so C adds none of it to the first node
+test noise-fold-residual {residual through C, against the charge equations stepped in time} -body {
+    expr {srand(11)}
+    set section [lindex $sections 2]
+    set caps [dict get $section caps]
+    set held 1e-8
+    set beta [expr {double([dict get $caps B]) / ([dict get $caps B] + [dict get $caps A] + [dict get $caps K2])}]
+    set ota2 [dict merge [ota $held 0.0] [dict create residual_c [expr {$held / $beta / $beta}] \
+        residual_c_cross [expr {$held / $beta}]]]
+    set result [fold::section_estimate $spec $section [list [ota 0.0 0.0] $ota2] 0.0]
+    set plain [fold::section_estimate $spec $section [list [ota 0.0 0.0] [ota $held 0.0]] 0.0]
+    set samples [lrange [step_section $caps 16896 [list 0.0 0.0 $held 0.0] 1] 512 end]
+    set got [expr {1e6 * sqrt([check::band_variance $samples [dict get $spec fs_hz] 300.0 3400.0])}]
+    set expected [dict get $result ota2 white_uv]
+    list [near $got $expected 0.1] [expr {$expected < 0.8 * [dict get $plain ota2 white_uv]}]
+} -result {1 1}
 
 test noise-fold-flicker {slow noise held in both phases adds as one voltage} -body {
     # an OTA2 offset leaves an E-form section's output unmoved, because the first

@@ -61,6 +61,18 @@ test check-samples-1 {output against vcm at the sampling instants} -body {
     lmap value [check::samples [file join $cases check_good.data] 1e-5 1e-5 3] { format %.3f $value }
 } -result {0.010 -0.010 0.020}
 
+test check-samples-nodes {a row every half period: the output at p1, both summing nodes at both ends} -body {
+    lassign [check::read_samples [file join $cases check_nodes.data] 1e-5 1e-5 3] out held
+    list [lmap value $out { format %.3f $value }] [lmap value [dict get $held x1_p1] { format %.3f $value }] \
+        [lmap value [dict get $held x2_p2] { format %.3f $value }]
+} -result {{0.010 -0.010 0.020} {0.001 0.003 0.005} {-0.002 -0.004}}
+
+test check-variance {variance about a straight line} -body {
+    set values {}
+    for {set k 0} {$k < 1000} {incr k} { lappend values [expr {0.5 + 1e-4 * $k + ($k % 2 ? 1e-3 : -1e-3)}] }
+    near [check::variance $values] 1e-6 0.01
+} -result 1
+
 foreach {name file count pattern} {
     missing   check_missing.data     3  {*no data file*}
     instant   check_off_instant.data 3  {*sample 1 at 2.05e-05 s is off the sampling instants*}
