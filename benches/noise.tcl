@@ -287,6 +287,13 @@ proc noise::ota_terms {measured thermal flicker phases gains} {
     return $out
 }
 
+# The spectrum that is held and sampled like white noise: the thermal part, and the flicker
+# above fs/2, which folds into the band as the thermal part does. Flicker below fs/2
+# counts at its own frequency.
+proc noise::sampled_spectrum {frequencies thermal flicker fs} {
+    lmap f $frequencies t $thermal s $flicker { expr {$f > $fs / 2.0 ? $t + $s : $t} }
+}
+
 # What a first integrator fails to follow of an OTA2's output noise in p1, as the
 # residual keys of fold::residuals. receivers: {c {gain beta} k {gain beta}}, the OTA1
 # behind C and the one behind the next section's K1 (absent after the last section).
@@ -383,7 +390,8 @@ proc noise::run {} {
     set flicker [lmap point [synth::noise_points $spec] {
         interpolate $frequencies [dict get $measured flicker] [lindex $point 0]
     }]
-    set otas [cascade_terms $sections $loads $measured [dict get $measured thermal] $flicker]
+    set otas [cascade_terms $sections $loads $measured \
+        [sampled_spectrum $frequencies [dict get $measured thermal] [dict get $measured flicker] [dict get $spec fs_hz]] $flicker]
 
     set temperature [expr {$temp_c + 273.15}]
     set unit [synth::unit_farad $spec [dict get {typ tt tt tt high high low low} $cap]]
@@ -403,7 +411,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     dict with result {}
-    puts [format "noise: an estimate at vout from %g to %g Hz, from OTA .noise folded through both clock phases and kT/C, because ngspice has no periodic noise analysis" {*}$band]
+    puts [format "noise: an estimate at vout from %g to %g Hz, from OTA .noise folded through both clock phases (flicker above fs/2 held as white) and kT/C, because ngspice has no periodic noise analysis" {*}$band]
     puts [format "noise: %.1f K, unit %.1f fF, OTA offset %.2f mV, input flicker %.0f nV/rtHz at 1 kHz, thermal %.1f nV/rtHz at 100 kHz" \
         $temperature $unit_ff $offset_mv [expr {1e9 * sqrt($flicker_1k)}] [expr {1e9 * sqrt($thermal_100k)}]]
     puts [format "%-18s %8s %6s %9s %9s %10s %10s %10s %10s" \

@@ -436,8 +436,16 @@ proc check::run {} {
     set flat [lrepeat [llength $frequencies] $white]
     set flicker [lmap point [synth::noise_points $spec] { flicker_psd $k_flicker [lindex $point 0] }]
     set zero [lrepeat [llength $flicker] 0.0]
-    set pair [lindex [noise::cascade_terms [list $section] $own $measured $flat $flicker] 0]
+    set above [lmap f $frequencies { expr {$f > $fs / 2.0 ? [flicker_psd $k_flicker $f] : 0.0} }]
+    set pair [lindex [noise::cascade_terms [list $section] $own $measured $flat $zero] 0]
     set estimate [fold::section_estimate $spec $section $pair $ginv]
+    # the flicker runs hold the bank above fs/2 as well
+    set pair [lindex [noise::cascade_terms [list $section] $own $measured $above $flicker] 0]
+    foreach node {ota1 ota2} {
+        set part [dict get [fold::section_estimate $spec $section $pair $ginv] $node]
+        dict set estimate $node flicker_uv [dict get $part total_uv]
+        dict set estimate $node flicker_own_uv [dict get $part flicker_uv]
+    }
 
     # sampling instants: the end of p1, where the next stage takes the output
     set period [expr {1.0 / $fs}]
@@ -583,6 +591,7 @@ proc check::report {result} {
     puts [format "check: floor with the sources off %.1f uV, subtracted in quadrature below" [expr {1e6 * sqrt($floor)}]]
     puts [format "%-6s %-8s %-10s %12s %10s %12s %7s" ota part seeds measured_uv spread estimate_uv ratio]
     set totals {}
+    set figures {}
     foreach node {ota1 ota2} {
         foreach part {white flicker} {
             if {![dict exists $results ${node}_$part]} {
@@ -596,12 +605,14 @@ proc check::report {result} {
             set key [dict get {white white_uv flicker flicker_uv} $part]
             set expected [dict get $estimate $node $key]
             dict lappend totals $node $mean $expected
+            lappend figures ${node}_${part} $mean [expr {$mean / $expected}]
             puts [format "%-6s %-8s %-10s %12.1f %9.1f%% %12.1f %7.3f" $node $part \
                 [join [lmap run $runs { lindex $run 1 }] ,] $mean [expr {100.0 * $spread}] $expected [expr {$mean / $expected}]]
         }
         lassign [dict get $totals $node] w ew f ef
         set got [expr {hypot($w, $f)}]
         set expected [expr {hypot($ew, $ef)}]
+        lappend figures ${node}_both $got [expr {$got / $expected}]
         puts [format "%-6s %-8s %-10s %12.1f %10s %12.1f %7.3f" $node both - $got - $expected [expr {$got / $expected}]]
     }
     if {[dict size $held]} {
@@ -617,6 +628,10 @@ proc check::report {result} {
     }
     puts "check: run times in s, [join [lmap {name time} $seconds { format "%s %.0f" $name $time }] {, }]"
     puts [format "check: %.0f s of wall time" $wall]
+    foreach {name got ratio} $figures {
+        puts [format "check_%s_uv = %.1f" $name $got]
+        puts [format "check_%s_ratio = %.3f" $name $ratio]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
