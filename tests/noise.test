@@ -46,6 +46,32 @@ test noise-sample-1 {white noise sampled through a single-pole closed loop} -bod
     set out
 } -result {1 1}
 
+# An integrator that follows nothing (receiver gain 0) leaves G = 1 - beta_r of the output
+# noise, and one that follows everything (gain 1e9) leaves none
+test noise-residual-1 {residual of the output noise behind C and the next K1} -body {
+    set a0 1e4
+    set fp 50.0
+    set beta 0.8
+    set frequencies {}
+    for {set i 0} {$i <= 450} {incr i} { lappend frequencies [expr {pow(10.0, $i / 50.0)}] }
+    set gain [lmap f $frequencies {
+        set den [expr {1.0 + pow($f / $fp, 2)}]
+        list [expr {$a0 / $den}] [expr {-$a0 * $f / $fp / $den}]
+    }]
+    set thermal [lrepeat [llength $frequencies] 1e-14]
+    set output [expr {[noise::sampled_variance $frequencies $thermal $gain $beta] / $beta / $beta}]
+    set receivers [dict create c [list [lrepeat [llength $frequencies] {0.0 0.0}] 0.3] \
+        k [list [lrepeat [llength $frequencies] {1e9 0.0}] 0.5]]
+    set terms [noise::residual_terms $frequencies $thermal $gain $beta $receivers]
+    list [near [dict get $terms residual_c] [expr {0.49 * $output}] 2e-3] \
+        [near [dict get $terms residual_c_cross] [expr {0.7 * $beta * $output}] 2e-3] \
+        [expr {[dict get $terms residual_k] < 1e-12 * $output}] [expr {abs([dict get $terms residual_ck]) < 1e-9 * $output}]
+} -result {1 1 1 1}
+
+test noise-sampled-spectrum {flicker above fs/2 is held with the thermal part} -body {
+    noise::sampled_spectrum {1e3 2.8e4 5e4} {1.0 1.0 1.0} {5.0 3.0 2.0} 56e3
+} -result {1.0 1.0 3.0}
+
 # FOLD
 
 set sections [synth::read_captable [file join $root design captable.csv]]
