@@ -268,3 +268,30 @@ A case on a string stopped the sequencer bench in Icarus
 The first sequencer bench chose its faulty filter with a ``case`` on a ``string``. Icarus 13
 compiled it and then stopped at run time ("%load/v error: Net arg not a signal"). Fix: the bench
 chooses with an if/else chain.
+
+Output noise estimate left out the OTAs' output noise
+-----------------------------------------------------
+
+The first estimate counted each OTA's held noise only at its own summing node, times the
+capacitance switched off that node. It gave 846 uV at tt. A transient-noise run of biquad3 alone
+on transistors (``make noise-check``, schematic, tt) put the second OTA's white noise at 209 uV
+at the section output, against 316 uV from a fold through both phases that takes every output
+sample at face value, and its flicker at 77 uV against 28 uV. Three terms were missing or
+miscounted:
+
+- C, E, Ct and the next section's input capacitors sample the second OTA's output, and A
+  samples the first OTA's output in p2. In the E-form biquad3 the p2 sample taken by E is the
+  largest term (373 uV at vout at tt), because the section's DC gain from a charge on the first
+  node is 1/(C - E) with C - E only 6 units.
+- The first OTA follows only 55% (rms) of the output noise that C brings to its summing node,
+  so the fold that takes every output sample at face value read 50% high for the second OTA.
+- Flicker above fs/2 is held and folds into the band. The fold had counted flicker only at its
+  own frequency.
+
+Fix: ``design/fold.tcl`` solves the charge equations of both phases for every section form (E,
+F and the core) and carries the residual and the folded flicker, and ``benches/noise.tcl``
+holds each OTA at both phases' loads. The estimate rose to 1083.5 / 1043.3 / 1148.5 uV at tt /
+slow_cold / fast_hot, against the specification's 400 uV. With the corrections the transient
+check agrees within 20% for both OTAs of biquad3 (ratios 0.963 and 0.835 with white and flicker
+together). The first OTA's white term still reads 16% high and the held model reads up to 19%
+high at x2 (38% at x1 in p2), so the estimate errs on the high side.

@@ -184,7 +184,9 @@ silent in transient, so this is an estimate.
      - 905.4 uV
 
 The total misses the specification's 400 uV. The attempts to lower it and the reason are in the
-design failures.
+design failures. These figures come from the first fold, which counted each OTA only at its
+summing node. The corrected fold and its transient check follow under "Output noise, corrected
+fold and transient check".
 
 Model response
 --------------
@@ -311,3 +313,180 @@ sigma of 75 mV over the 99 samples, against nominal margins of 102 mV (judge A) 
 74 mV from the OTAs' offset (case V6). In sample 72 the characterisation stopped both times
 because the fitted core's pole radius came out at 0.98597, 2.1e-3 above the design's, which is
 outside the fit's bound of 1e-3. Its cause was not examined.
+
+Output noise, corrected fold and transient check
+-------------------------------------------------
+
+The estimate (``make noise``) now folds every OTA through the charge equations of both phases of
+its section (``design/fold.tcl``). Each OTA's white noise is held at its summing node at the end
+of p1 and of p2, under that phase's load from ``design/loads.csv``. The fold counts the charge
+that the switched capacitors leave on the integrating capacitor, and every capacitor that samples
+an OTA's output: A takes the first OTA's output in p2, C takes the second OTA's output in p1, E
+and Ct take it in p2, and the next section's K1 and K2 take it as its input. Two effects found
+with the transient check below are counted as well:
+
+- The first OTA follows only part of the output noise that C (or the next section's K1) brings
+  to its summing node, because its loop is slower than the second OTA's. The rest moves the
+  summing node and never reaches D. In biquad3 at tt the first OTA follows 55% (rms) of the
+  second OTA's output noise.
+- OTA flicker above fs/2 is held and folds into the band like the thermal part. At tt the
+  flicker density equals the thermal one at 18 kHz, so the flicker between 28 kHz and a few
+  hundred kHz is not negligible.
+
+.. list-table:: Estimate of the whole filter, schematic OTA and bias, ``make noise``
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow_cold
+     - fast_hot
+   * - kT/C
+     - 273.6 uV
+     - 242.7 uV
+     - 316.1 uV
+   * - OTAs, held white (flicker above fs/2 included)
+     - 916.8 uV
+     - 871.4 uV
+     - 987.3 uV
+   * - OTAs, flicker at its own frequency
+     - 508.4 uV
+     - 519.8 uV
+     - 494.3 uV
+   * - Total
+     - 1083.5 uV
+     - 1043.3 uV
+     - 1148.5 uV
+
+The largest terms at tt are the second OTAs' p2 samples taken by E (biquad3.ota2 373 uV at vout,
+biquad1.ota2 225 uV) and the first OTAs' p1 samples on the large switched sums C + E + K1
+(biquad3.ota1 401 uV). The earlier figure of 846 uV at tt left out the output terms.
+
+Transient check
+~~~~~~~~~~~~~~~
+
+``make noise-check SECTION=biquad3`` (bench ``noise_check`` of ``benches/characterise.toml``) runs
+one section alone on transistors: the schematic section with its banks and switches, the OTA,
+bias and phase generator cells, and its real next-stage load. For a plain section that load is
+the next section's K1 with its switch and its K2, onto summing nodes held at vcm. After the last
+section it is the codec's 2 pF and the idle comparator. The section input is held at vcm. A
+voltage source in series with each OTA's non-inverting input carries seeded noise. Its densities
+come from the OTA's .noise at the run's corner: the thermal density at 100 kHz and the flicker
+density at 1 kHz, taken as K/f.
+
+- White points every 50 ns, of variance S/(2 dt), are interpolated linearly by an XSPICE
+  filesource.
+- Flicker points every 1 us are the sum of 16 first-order processes with poles from 3 Hz to
+  300 kHz, three a decade, each of variance K ln(10^(1/3)).
+- Each run is seeded on its own (seed 1000 s + 10 n + p, for base seed s, OTA n and part p,
+  with p = 1 for flicker), with Tcl's generator.
+
+The section output (out against vcm) is read at the end of every p1, 100 ns before p1 falls,
+where the next stage takes it. The run settles for 1.5 ms and then keeps 1680 samples (30 ms) at
+a 50 ns step. The band power is the Hann-windowed periodogram of the detrended samples, summed
+from 300 Hz to 3.4 kHz, with the floor of a run with both sources off subtracted in quadrature.
+The estimate it is compared with is ``fold::section_estimate`` of the same case: the same flat
+and K/f densities, the same OTA gains under the section's loads, at the section output alone.
+The check uses nothing of the fold. Both summing nodes are read at the end of each phase too,
+which gives the held variances directly.
+
+Each source was checked alone through a 10 kHz RC low-pass, sampled the same way over 40 ms. The
+white one gave 6.12 uV against 5.73 uV expected (ratio 1.068) and the flicker one 20.67 uV
+against 20.74 uV (ratio 0.997).
+
+.. list-table:: biquad3 alone, schematic, tt, base seeds 1 and 2, capacitor set of 1306 units
+   :header-rows: 1
+
+   * - OTA, part
+     - Seeds
+     - Measured
+     - Spread between seeds
+     - Estimate
+     - Measured / estimate
+   * - ota1, white
+     - 1010, 2010
+     - 224.4 uV
+     - 13.7%
+     - 268.6 uV
+     - 0.835
+   * - ota1, flicker
+     - 1011, 2011
+     - 439.8 uV
+     - 18.1%
+     - 436.6 uV
+     - 1.007
+   * - ota1, both
+     -
+     - 493.7 uV
+     -
+     - 512.6 uV
+     - 0.963
+   * - ota2, white
+     - 1020, 2020
+     - 208.9 uV
+     - 1.7%
+     - 259.0 uV
+     - 0.807
+   * - ota2, flicker
+     - 1021, 2021
+     - 77.4 uV
+     - 13.9%
+     - 64.3 uV
+     - 1.204
+   * - ota2, both
+     -
+     - 222.8 uV
+     -
+     - 266.9 uV
+     - 0.835
+
+The floor with both sources off was 0.1 uV. The measured figure is the rms of the two seeds, and
+the spread is their difference over that rms. Both OTAs agree within 20% with white and flicker
+together, and each part does except the second OTA's flicker (20.4% above the estimate, the
+smallest term, with a 14% spread). Before the two corrections above, the second OTA's white
+estimate was 316.4 uV (ratio 0.660) and its flicker 28.1 uV (ratio 2.757).
+
+A shorter run (``NOISE_PARTS="ota1_white ota2_white" NOISE_MS=8``, 448 samples, same seeds) read
+the held variances at the summing nodes.
+
+.. list-table:: Held noise at the summing nodes, biquad3 alone, schematic, tt
+   :header-rows: 1
+
+   * - Node, phase end, source
+     - Measured
+     - Model
+     - Ratio
+   * - x1, p1, ota1
+     - 52.7 uV
+     - 54.1 uV
+     - 0.975
+   * - x1, p2, ota1
+     - 102.2 uV
+     - 140.8 uV
+     - 0.726
+   * - x2, p1, ota2
+     - 80.9 uV
+     - 90.2 uV
+     - 0.898
+   * - x2, p2, ota2
+     - 86.5 uV
+     - 106.4 uV
+     - 0.813
+   * - x1, p1, ota2 (what OTA1 does not follow)
+     - 24.6 uV
+     - 28.8 uV
+     - 0.853
+
+The held model (OTA gain under a lumped load at cap high, closed at the feedback factor of the
+capacitor counts) reads 10 to 19% high at x2, and 38% high at x1 in p2, where the loop is
+closed at unity. The linear interpolation of the 50 ns points accounts for 13% of the latter. The
+second OTA's white excess follows from the x2 figures. The first OTA's p1 sample agrees within
+3%, yet its white term at the output reads 16% high. We expect that the second OTA, which drives
+the other plate of C, follows part of the first OTA's noise too, so C takes less than the fold
+counts. That coupling is not modelled.
+
+Each 31.5 ms run took 1063 to 1143 s with three ngspice processes at once on the shared machine
+(the floor 763 s). The nine runs and the two source checks took 3286 s of wall time. The spread
+between seeds stayed within 10% only for the second OTA's white noise. Halving it would need runs
+four times as long. ``NOISE_MS``, ``NOISE_STEP_NS``, ``NOISE_SEEDS``, ``NOISE_PARTS`` and
+``NOISE_JOBS`` (at most 3) set the runs, and ``NOISE_REUSE=1`` analyses a finished folder again.
+The check was run on biquad3 only, at tt only.
