@@ -234,6 +234,12 @@ proc check::flicker_points {k step count seed} {
     return $out
 }
 
+proc check::interpolation {f step} {
+    variable pi
+    set x [expr {$pi * $f * $step}]
+    expr {$x == 0.0 ? 1.0 : pow(sin($x) / $x, 4)}
+}
+
 proc check::write_points {path step values} {
     set fd [open $path w]
     set n 0
@@ -433,12 +439,15 @@ proc check::run {} {
     set k_flicker [expr {1e3 * [noise::interpolate $frequencies [dict get $measured flicker] 1e3]}]
 
     # estimate of the same case: the sources' own densities through fold::section_estimate
-    set flat [lrepeat [llength $frequencies] $white]
+    # linear interpolation of points dt apart shapes a source by sinc^4(f dt)
+    set flat [lmap f $frequencies { expr {$white * [interpolation $f $step]} }]
     set flicker [lmap point [synth::noise_points $spec] { flicker_psd $k_flicker [lindex $point 0] }]
     set zero [lrepeat [llength $flicker] 0.0]
-    set above [lmap f $frequencies { expr {$f > $fs / 2.0 ? [flicker_psd $k_flicker $f] : 0.0} }]
-    set pair [lindex [noise::cascade_terms [list $section] $own $measured $flat $zero] 0]
-    set estimate [fold::section_estimate $spec $section $pair $ginv]
+    set above [lmap f $frequencies {
+        expr {$f > $fs / 2.0 ? [flicker_psd $k_flicker $f] * [interpolation $f $flicker_step] : 0.0}
+    }]
+    set white_pair [lindex [noise::cascade_terms [list $section] $own $measured $flat $zero] 0]
+    set estimate [fold::section_estimate $spec $section $white_pair $ginv]
     # the flicker runs hold the bank above fs/2 as well
     set pair [lindex [noise::cascade_terms [list $section] $own $measured $above $flicker] 0]
     foreach node {ota1 ota2} {
@@ -565,7 +574,7 @@ proc check::run {} {
     # the model's held variances at the summing nodes; OTA2's output moves x1 by what OTA1
     # does not follow, C/(C + E + K1) of the residual through C
     set caps [dict get $section caps]
-    lassign $pair ota1 ota2
+    lassign $white_pair ota1 ota2
     set share [expr {double([synth::cap $caps C]) / ([synth::cap $caps C] + [synth::cap $caps E] + [synth::cap $caps K1])}]
     set model_held [dict create \
         ota1 [dict create x1_p1 [dict get $ota1 held_p1] x1_p2 [dict get $ota1 held_p2]] \

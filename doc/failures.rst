@@ -292,6 +292,7 @@ Fix: ``design/fold.tcl`` solves the charge equations of both phases for every se
 F and the core) and carries the residual and the folded flicker, and ``benches/noise.tcl``
 holds each OTA at both phases' loads. The estimate rose to 1083.5 / 1043.3 / 1148.5 uV at tt /
 slow_cold / fast_hot, against the specification's 400 uV. With the corrections the transient
-check agrees within 20% for both OTAs of biquad3 (ratios 0.963 and 0.835 with white and flicker
-together). The first OTA's white term still reads 16% high and the held model reads up to 19%
-high at x2 (38% at x1 in p2), so the estimate errs on the high side.
+check agrees within 20% for both OTAs of biquad3 (ratios 0.969 and 0.854 with white and flicker
+together). The white terms still give ratios of 0.850 and 0.823, because the held model reads up
+to 20% high and C's coupling back to the second OTA is not modelled, and the second OTA's small
+flicker term gives 1.281.

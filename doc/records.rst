@@ -384,8 +384,9 @@ The section output (out against vcm) is read at the end of every p1, 100 ns befo
 where the next stage takes it. The run settles for 1.5 ms and then keeps 1680 samples (30 ms) at
 a 50 ns step. The band power is the Hann-windowed periodogram of the detrended samples, summed
 from 300 Hz to 3.4 kHz, with the floor of a run with both sources off subtracted in quadrature.
-The estimate it is compared with is ``fold::section_estimate`` of the same case: the same flat
-and K/f densities, the same OTA gains under the section's loads, at the section output alone.
+The estimate it is compared with is ``fold::section_estimate`` of the same case: the same
+densities (with the sinc^4 shaping of the linear interpolation), the same OTA gains under the
+section's loads, at the section output alone.
 The check uses nothing of the fold. Both summing nodes are read at the end of each phase too,
 which gives the held variances directly.
 
@@ -406,43 +407,45 @@ against 20.74 uV (ratio 0.997).
      - 1010, 2010
      - 224.4 uV
      - 13.7%
-     - 268.6 uV
-     - 0.835
+     - 264.1 uV
+     - 0.850
    * - ota1, flicker
      - 1011, 2011
      - 439.8 uV
      - 18.1%
-     - 436.6 uV
-     - 1.007
+     - 435.9 uV
+     - 1.009
    * - ota1, both
      -
      - 493.7 uV
      -
-     - 512.6 uV
-     - 0.963
+     - 509.7 uV
+     - 0.969
    * - ota2, white
      - 1020, 2020
      - 208.9 uV
      - 1.7%
-     - 259.0 uV
-     - 0.807
+     - 253.7 uV
+     - 0.823
    * - ota2, flicker
      - 1021, 2021
      - 77.4 uV
      - 13.9%
-     - 64.3 uV
-     - 1.204
+     - 60.4 uV
+     - 1.281
    * - ota2, both
      -
      - 222.8 uV
      -
-     - 266.9 uV
-     - 0.835
+     - 260.8 uV
+     - 0.854
 
 The floor with both sources off was 0.1 uV. The measured figure is the rms of the two seeds, and
 the spread is their difference over that rms. Both OTAs agree within 20% with white and flicker
-together, and each part does except the second OTA's flicker (20.4% above the estimate, the
-smallest term, with a 14% spread). Before the two corrections above, the second OTA's white
+together, and each part does except the second OTA's flicker (ratio 1.281, the smallest term,
+with a 14% spread). Part of that flicker folds in from near 56 kHz, where the p1 and p2 samples
+of one component have opposite signs, so C and E add them, and the fold takes the folded flicker
+as uncorrelated samples. Before the two corrections above, the second OTA's white
 estimate was 316.4 uV (ratio 0.660) and its flicker 28.1 uV (ratio 2.757).
 
 A shorter run (``NOISE_PARTS="ota1_white ota2_white" NOISE_MS=8``, 448 samples, same seeds) read
@@ -457,32 +460,31 @@ the held variances at the summing nodes.
      - Ratio
    * - x1, p1, ota1
      - 52.7 uV
-     - 54.1 uV
-     - 0.975
+     - 53.2 uV
+     - 0.990
    * - x1, p2, ota1
      - 102.2 uV
-     - 140.8 uV
-     - 0.726
+     - 122.9 uV
+     - 0.832
    * - x2, p1, ota2
      - 80.9 uV
-     - 90.2 uV
-     - 0.898
+     - 89.0 uV
+     - 0.909
    * - x2, p2, ota2
      - 86.5 uV
-     - 106.4 uV
-     - 0.813
+     - 103.8 uV
+     - 0.834
    * - x1, p1, ota2 (what OTA1 does not follow)
      - 24.6 uV
-     - 28.8 uV
-     - 0.853
+     - 28.3 uV
+     - 0.869
 
 The held model (OTA gain under a lumped load at cap high, closed at the feedback factor of the
-capacitor counts) reads 10 to 19% high at x2, and 38% high at x1 in p2, where the loop is
-closed at unity. The linear interpolation of the 50 ns points accounts for 13% of the latter. The
-second OTA's white excess follows from the x2 figures. The first OTA's p1 sample agrees within
-3%, yet its white term at the output reads 16% high. We expect that the second OTA, which drives
-the other plate of C, follows part of the first OTA's noise too, so C takes less than the fold
-counts. That coupling is not modelled.
+capacitor counts) reads 10 to 20% high at x2 and at x1 in p2, where the loop is closed at unity,
+and within 1% at x1 in p1. The second OTA's white ratio of 0.823 follows from the x2 figures. The
+first OTA's white term gives 0.850 although its p1 sample agrees. We expect that the second OTA,
+which drives the other plate of C, follows part of the first OTA's noise too, so C takes less
+than the fold counts. That coupling is not modelled, so the estimate errs on the high side.
 
 Each 31.5 ms run took 1063 to 1143 s with three ngspice processes at once on the shared machine
 (the floor 763 s). The nine runs and the two source checks took 3286 s of wall time. The spread

@@ -96,6 +96,11 @@ test check-source-white {white points sized for their density} -body {
     near [expr {$sum / [llength $points]}] [expr {1e-14 / 100e-9}] 0.03
 } -result 1
 
+test check-source-interpolation {linear interpolation: flat at DC, a null at 1/step} -body {
+    list [check::interpolation 0.0 50e-9] [format %.4f [check::interpolation 1e6 50e-9]] \
+        [expr {[check::interpolation 2e7 50e-9] < 1e-20}]
+} -result {1.0 0.9837 1}
+
 test check-source-flicker-psd {the pole bank is K/f across the band} -body {
     set worst 0.0
     foreach f {300.0 500.0 1000.0 2000.0 3400.0} {
