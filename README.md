@@ -71,6 +71,11 @@ The output noise is the one open row. Its estimate folds each OTA's .noise to vo
 kT/C of every switched capacitor, because ngspice has no periodic noise analysis. The OTAs give
 801 to 835 uV of it and kT/C 241 to 314 uV. The sizing attempts and the change that is left
 (F-type damping in biquad1 and biquad3 with a quieter OTA mirror) are in `doc/failures.rst`.
+Those figures come from the first fold, which left out the noise that other capacitors take from
+each OTA's output. The corrected fold gives 1083.5 / 1043.3 / 1148.5 uV at tt / slow_cold /
+fast_hot (`make noise`, schematic OTA and bias, not yet through the model bench), and a
+transient-noise run of biquad3 alone agrees with it within 20% for both OTAs
+(`doc/records.rst`).
 
 In the self-test on transistors at tt, judge A counted 22 of 64 decisions above vth, with its 8th highest strobe 106.2 mV above vth, and judge B counted none, with its highest strobe 123.5 mV below vth. On the model the nominal margins are 102 and
 126 mV at tt and 75 and 155 mV at fast_hot, and the smallest margin in the five mismatch samples is
@@ -111,7 +116,8 @@ off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 | `make layout` | draws the core in Magic (build/layout) and writes its LVS netlist; `make layout-png` redraws `doc/biquad_ppf_layout.png` |
 | `make crossings` | each block's shortest bench at the four crossings of the supply, temperature, process and passive ranges (`benches/crossings.toml`), outside sign-off |
 | `make mismatch` | the whole filter at tt over five fixed-seed mismatch samples (`benches/mismatch.toml`), outside sign-off |
-| `make noise` | the output noise estimate at each corner: OTA .noise folded to vout with each OTA's noise gain, plus the kT/C of every switched capacitor, outside sign-off |
+| `make noise` | the output noise estimate at each corner: OTA .noise folded to vout through the charge equations of both phases (`design/fold.tcl`), plus the kT/C of every switched capacitor, outside sign-off |
+| `make noise-check SECTION=biquad3` | one section alone on transistors with seeded noise in series with each OTA input, against the estimate of the same case, at `CORNER=tt`; nine runs of about 19 minutes, three at a time, outside sign-off |
 | `make response` | the model bench at each corner, keeping the model's response from DC to 28 kHz in `build/records/response_CORNER.csv`, outside sign-off |
 | `make yield` | the self-test on the model over 100 fixed-seed mismatch samples at tt (`benches/records.toml`), outside sign-off |
 | `make edge` | the model and the transistors on one stimulus at fs/17 (3294 Hz), near the passband's last peak, outside sign-off |
