@@ -275,15 +275,55 @@ proc noise::ota_noise {header netlist loads dir} {
         flicker [dict get $spectra flicker] gains $gains
 }
 
-# One OTA as fold::estimate takes it, from a thermal input PSD at the simulated frequencies
+# Covariance of the p1 summing-node sample with the p2 one half a period before. A component
+# at f folds to the band with the two samples half a turn apart for each odd harmonic of fs.
+proc noise::sampled_covariance {frequencies spectrum gain1 beta1 gain2 beta2 fs} {
+    set sum 0.0
+    set last {}
+    foreach f $frequencies s $spectrum g1 $gain1 g2 $gain2 {
+        set h {}
+        foreach g [list $g1 $g2] beta [list $beta1 $beta2] {
+            lassign $g re im
+            set tr [expr {$beta * $re}]
+            set ti [expr {$beta * $im}]
+            set dm [expr {(1.0 + $tr) * (1.0 + $tr) + $ti * $ti}]
+            lappend h [expr {($tr * (1.0 + $tr) + $ti * $ti) / $dm}] [expr {$ti / $dm}]
+        }
+        lassign $h h1r h1i h2r h2i
+        set value [expr {$s * ($h1r * $h2r + $h1i * $h2i)}]
+        if {$last ne ""} {
+            lassign $last f0 v0
+            # split the step where the sign turns, at odd multiples of fs/2
+            set edges [list $f0]
+            for {set m [expr {int(floor($f0 / $fs - 0.5)) + 1}]} {($m + 0.5) * $fs < $f} {incr m} {
+                lappend edges [expr {($m + 0.5) * $fs}]
+            }
+            lappend edges $f
+            for {set i 1} {$i < [llength $edges]} {incr i} {
+                set a [lindex $edges [expr {$i - 1}]]
+                set b [lindex $edges $i]
+                set middle [expr {0.5 * ($a + $b)}]
+                set sign [expr {int(round($middle / $fs)) % 2 ? -1.0 : 1.0}]
+                set level [expr {$v0 + ($value - $v0) * ($middle - $f0) / ($f - $f0)}]
+                set sum [expr {$sum + $sign * $level * ($b - $a)}]
+            }
+        }
+        set last [list $f $value]
+    }
+    return $sum
+}
+
+# One OTA as fold::estimate takes it, from the held input PSD at the simulated frequencies
 # and a flicker PSD at the noise points
-proc noise::ota_terms {measured thermal flicker phases gains} {
+proc noise::ota_terms {measured thermal flicker phases gains fs} {
     set out [dict create flicker $flicker]
     foreach phase {p1 p2} {
         set beta [dict get $phases $phase beta]
         dict set out beta_$phase $beta
         dict set out held_$phase [sampled_variance [dict get $measured frequency] $thermal [dict get $gains $phase] $beta]
     }
+    dict set out held_cross [sampled_covariance [dict get $measured frequency] $thermal [dict get $gains p1] \
+        [dict get $phases p1 beta] [dict get $gains p2] [dict get $phases p2 beta] $fs]
     return $out
 }
 
@@ -337,7 +377,7 @@ proc noise::residual_terms {frequencies thermal gain beta receivers} {
 }
 
 # Every OTA of the cascade as fold::estimate takes it
-proc noise::cascade_terms {sections loads measured thermal flicker} {
+proc noise::cascade_terms {sections loads measured thermal flicker fs} {
     set frequencies [dict get $measured frequency]
     set otas {}
     set count [llength $sections]
@@ -346,7 +386,7 @@ proc noise::cascade_terms {sections loads measured thermal flicker} {
         set pair {}
         foreach node {ota1 ota2} {
             set name $cell.$node
-            lappend pair [ota_terms $measured $thermal $flicker [dict get $loads $name] [dict get $measured gains $name]]
+            lappend pair [ota_terms $measured $thermal $flicker [dict get $loads $name] [dict get $measured gains $name] $fs]
         }
         set receivers [dict create c [list [dict get $measured gains $cell.ota1 p1] [dict get $loads $cell.ota1 p1 beta]]]
         if {$i + 1 < $count} {
@@ -390,8 +430,9 @@ proc noise::run {} {
     set flicker [lmap point [synth::noise_points $spec] {
         interpolate $frequencies [dict get $measured flicker] [lindex $point 0]
     }]
+    set fs [dict get $spec fs_hz]
     set otas [cascade_terms $sections $loads $measured \
-        [sampled_spectrum $frequencies [dict get $measured thermal] [dict get $measured flicker] [dict get $spec fs_hz]] $flicker]
+        [sampled_spectrum $frequencies [dict get $measured thermal] [dict get $measured flicker] $fs] $flicker $fs]
 
     set temperature [expr {$temp_c + 273.15}]
     set unit [synth::unit_farad $spec [dict get {typ tt tt tt high high low low} $cap]]
@@ -414,13 +455,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "noise: an estimate at vout from %g to %g Hz, from OTA .noise folded through both clock phases (flicker above fs/2 held as white) and kT/C, because ngspice has no periodic noise analysis" {*}$band]
     puts [format "noise: %.1f K, unit %.1f fF, OTA offset %.2f mV, input flicker %.0f nV/rtHz at 1 kHz, thermal %.1f nV/rtHz at 100 kHz" \
         $temperature $unit_ff $offset_mv [expr {1e9 * sqrt($flicker_1k)}] [expr {1e9 * sqrt($thermal_100k)}]]
-    puts [format "%-18s %8s %6s %9s %9s %10s %10s %10s %10s" \
-        ota switched beta held_p1 held_p2 p1_uv p2_uv flicker_uv ktc_uv]
+    puts [format "%-18s %8s %6s %9s %9s %9s %9s %9s %10s %9s" \
+        ota switched beta held_p1 held_p2 p1_uv p2_uv cross_uv flicker_uv ktc_uv]
     foreach row $rows {
         lassign $row name units beta held white low ktc
         set part [dict get $parts $name]
-        puts [format "%-18s %8d %6.3f %9.1f %9.1f %10.1f %10.1f %10.1f %10.1f" $name $units $beta $held \
-            [dict get $part held_p2_uv] [dict get $part p1_uv] [dict get $part p2_uv] $low $ktc]
+        puts [format "%-18s %8d %6.3f %9.1f %9.1f %9.1f %9.1f %9.1f %10.1f %9.1f" $name $units $beta $held \
+            [dict get $part held_p2_uv] [dict get $part p1_uv] [dict get $part p2_uv] [dict get $part cross_uv] $low $ktc]
     }
     puts [format "noise_ktc_uvrms = %.1f" $ktc_uv]
     puts [format "noise_ota_thermal_uvrms = %.1f" $thermal_uv]

@@ -166,7 +166,7 @@ proc fold::check_otas {sections otas count} {
                     fail "$name: $key '$value' is out of range"
                 }
             }
-            foreach key [lmap key $fold::residual_keys { expr {[dict exists $ota $key] ? $key : [continue]} }] {
+            foreach key [lmap key [concat $fold::residual_keys held_cross] { expr {[dict exists $ota $key] ? $key : [continue]} }] {
                 set value [dict get $ota $key]
                 if {![string is double -strict $value] || $value != $value ||
                     ($key in {residual_c residual_k} && $value < 0.0)} {
@@ -187,8 +187,9 @@ proc fold::check_otas {sections otas count} {
 }
 
 # Squared gains of one section at every point as
-# {q1 q2 a1 b1 a2 b2 flicker1 flicker2}. The flicker is slow, so b is a taken half a
-# period earlier and the two add as voltages.
+# {q1 q2 a1 b1 a2 b2 flicker1 flicker2 cross1 cross2}. The flicker is slow, so b is a taken
+# half a period earlier and the two add as voltages. cross is 2 Re(Ta conj(Tb h)), the
+# weight of a covariance between the two samples.
 proc fold::squared_gains {points section_gains fs} {
     variable pi
     set out {}
@@ -204,6 +205,11 @@ proc fold::squared_gains {points section_gains fs} {
         set row {}
         foreach {re im} [list $q1r $q1i $q2r $q2i $a1r $a1i $b1r $b1i $a2r $a2i $b2r $b2i $f1r $f1i $f2r $f2i] {
             lappend row [expr {$re * $re + $im * $im}]
+        }
+        foreach {ar ai br bi} [list $a1r $a1i $b1r $b1i $a2r $a2i $b2r $b2i] {
+            set tr [expr {$br * $hr - $bi * $hi}]
+            set ti [expr {$br * $hi + $bi * $hr}]
+            lappend row [expr {2.0 * ($ar * $tr + $ai * $ti)}]
         }
         lappend out $row
     }
@@ -249,7 +255,11 @@ proc fold::ota2_p1 {spec ota gains next} {
     synth::band_integral $spec $values
 }
 
-# Variances (V^2) of one OTA at the output: white from the p1 and p2 samples and flicker
+# Variances (V^2) of one OTA at the output: white from the p1 and p2 samples and flicker.
+# An OTA may carry held_cross, the covariance (V^2, signed) of its p1 sample with the p2
+# sample half a period before, which gives the signed cross part. It comes from noise that
+# folds in from near the harmonics of fs, where the two samples of one component differ
+# by half a turn for each odd harmonic.
 proc fold::ota_variances {spec squared node ota gains next} {
     set offset [expr {$node == 0 ? 2 : 4}]
     set fs [dict get $spec fs_hz]
@@ -260,8 +270,17 @@ proc fold::ota_variances {spec squared node ota gains next} {
         set p1 [ota2_p1 $spec $ota $gains $next]
     }
     set p2 [expr {[dict get $ota held_p2] * [synth::band_integral $spec [column $squared [expr {$offset + 1}]]]}]
+    set cross 0.0
+    if {[dict exists $ota held_cross]} {
+        set cross [expr {[dict get $ota held_cross] * [synth::band_integral $spec [column $squared [expr {8 + $node}]]]}]
+    }
     set flicker [synth::band_integral $spec [column $squared [expr {6 + $node}]] $weights]
-    list $p1 $p2 $flicker
+    list $p1 $p2 $flicker $cross
+}
+
+# A signed variance as a signed rms figure in uV
+proc fold::signed_uv {variance} {
+    expr {($variance < 0.0 ? -1e6 : 1e6) * sqrt(abs($variance))}
 }
 
 proc fold::switched_units {caps} {
@@ -297,14 +316,15 @@ proc fold::estimate {spec sections otas temperature unit ginv} {
         foreach node {0 1} ota $pair {
             set units [lindex $switched $node]
             set part_ktc [expr {$ktc_scale * $units * [synth::band_integral $spec [column $squared $node]]}]
-            lassign [ota_variances $spec $squared $node $ota $section_gains [lindex $gains $index]] p1 p2 part_flicker
+            lassign [ota_variances $spec $squared $node $ota $section_gains [lindex $gains $index]] p1 p2 part_flicker cross
             set ktc [expr {$ktc + $part_ktc}]
-            set thermal [expr {$thermal + $p1 + $p2}]
+            set thermal [expr {$thermal + $p1 + $p2 + $cross}]
             set low [expr {$low + $part_flicker}]
             set name [dict get $section cell].ota[expr {$node + 1}]
             lappend rows [list $name $units [dict get $ota beta_p1] [expr {1e6 * sqrt([dict get $ota held_p1])}] \
-                [expr {1e6 * sqrt($p1 + $p2)}] [expr {1e6 * sqrt($part_flicker)}] [expr {1e6 * sqrt($part_ktc)}]]
+                [signed_uv [expr {$p1 + $p2 + $cross}]] [expr {1e6 * sqrt($part_flicker)}] [expr {1e6 * sqrt($part_ktc)}]]
             lappend parts $name [dict create p1_uv [expr {1e6 * sqrt($p1)}] p2_uv [expr {1e6 * sqrt($p2)}] \
+                cross_uv [signed_uv $cross] \
                 held_p2_uv [expr {1e6 * sqrt([dict get $ota held_p2])}]]
         }
     }
@@ -315,7 +335,8 @@ proc fold::estimate {spec sections otas temperature unit ginv} {
 
 # One section at its own output (V2 at the end of p1), each OTA and each part on its own.
 # The next stage counts through the held variances, which come from the OTA under its
-# loads, and its K1 takes nothing here, because the output is read directly. Returns {ota1 {white_uv p1_uv p2_uv flicker_uv total_uv} ota2 {...}}.
+# loads, and its K1 takes nothing here, because the output is read directly.
+# Returns {ota1 {white_uv p1_uv p2_uv cross_uv flicker_uv total_uv} ota2 {...}}.
 proc fold::section_estimate {spec section pair ginv} {
     set points [synth::noise_points $spec]
     check_otas [list $section] [list $pair] [llength $points]
@@ -323,10 +344,10 @@ proc fold::section_estimate {spec section pair ginv} {
     set squared [squared_gains $points $gains [dict get $spec fs_hz]]
     set out {}
     foreach node {0 1} ota $pair {
-        lassign [ota_variances $spec $squared $node $ota $gains {}] p1 p2 flicker
-        dict set out ota[expr {$node + 1}] [dict create white_uv [expr {1e6 * sqrt($p1 + $p2)}] \
-            p1_uv [expr {1e6 * sqrt($p1)}] p2_uv [expr {1e6 * sqrt($p2)}] flicker_uv [expr {1e6 * sqrt($flicker)}] \
-            total_uv [expr {1e6 * sqrt($p1 + $p2 + $flicker)}]]
+        lassign [ota_variances $spec $squared $node $ota $gains {}] p1 p2 flicker cross
+        dict set out ota[expr {$node + 1}] [dict create white_uv [signed_uv [expr {$p1 + $p2 + $cross}]] \
+            p1_uv [expr {1e6 * sqrt($p1)}] p2_uv [expr {1e6 * sqrt($p2)}] cross_uv [signed_uv $cross] \
+            flicker_uv [expr {1e6 * sqrt($flicker)}] total_uv [signed_uv [expr {$p1 + $p2 + $cross + $flicker}]]]
     }
     return $out
 }

@@ -285,14 +285,15 @@ miscounted:
   node is 1/(C - E) with C - E only 6 units.
 - The first OTA follows only 55% (rms) of the output noise that C brings to its summing node,
   so the fold that takes every output sample at face value read 50% high for the second OTA.
-- Flicker above fs/2 is held and folds into the band. The fold had counted flicker only at its
-  own frequency.
+- Flicker above fs/2 is held and folds into the band, and what folds in from near 56 kHz
+  reaches the p1 and p2 samples with opposite signs, so C and E add it. The fold had counted
+  flicker only at its own frequency.
 
 Fix: ``design/fold.tcl`` solves the charge equations of both phases for every section form (E,
-F and the core) and carries the residual and the folded flicker, and ``benches/noise.tcl``
-holds each OTA at both phases' loads. The estimate rose to 1083.5 / 1043.3 / 1148.5 uV at tt /
+F and the core) and carries the residual, the folded flicker and the covariance of each OTA's
+two samples, and ``benches/noise.tcl`` holds each OTA at both phases' loads. The estimate rose to
+1085.8 / 1045.9 / 1150.6 uV at tt /
 slow_cold / fast_hot, against the specification's 400 uV. With the corrections the transient
-check agrees within 20% for both OTAs of biquad3 (ratios 0.969 and 0.854 with white and flicker
-together). The white terms still give ratios of 0.850 and 0.823, because the held model reads up
-to 20% high and C's coupling back to the second OTA is not modelled, and the second OTA's small
-flicker term gives 1.281.
+check agrees within 20% for both OTAs of biquad3 (ratios 0.969 and 0.846 with white and flicker
+together, 0.850, 1.009, 0.823 and 1.102 part by part). The white terms still read high, because
+the held model reads up to 20% high and C's coupling back to the second OTA is not modelled.

@@ -332,6 +332,10 @@ with the transient check below are counted as well:
 - OTA flicker above fs/2 is held and folds into the band like the thermal part. At tt the
   flicker density equals the thermal one at 18 kHz, so the flicker between 28 kHz and a few
   hundred kHz is not negligible.
+- What folds in from near an odd harmonic of fs reaches the p1 and p2 samples half a turn
+  apart, and from near an even one in step. The fold carries the resulting covariance of each
+  OTA's two samples (``held_cross``). Near 56 kHz it makes the samples that C and E take from the
+  second OTA add, where uncorrelated samples would add in power.
 
 .. list-table:: Estimate of the whole filter, schematic OTA and bias, ``make noise``
    :header-rows: 1
@@ -345,17 +349,17 @@ with the transient check below are counted as well:
      - 242.7 uV
      - 316.1 uV
    * - OTAs, held white (flicker above fs/2 included)
-     - 916.8 uV
-     - 871.4 uV
-     - 987.3 uV
+     - 919.6 uV
+     - 874.5 uV
+     - 989.8 uV
    * - OTAs, flicker at its own frequency
      - 508.4 uV
      - 519.8 uV
      - 494.3 uV
    * - Total
-     - 1083.5 uV
-     - 1043.3 uV
-     - 1148.5 uV
+     - 1085.8 uV
+     - 1045.9 uV
+     - 1150.6 uV
 
 The largest terms at tt are the second OTAs' p2 samples taken by E (biquad3.ota2 373 uV at vout,
 biquad1.ota2 225 uV) and the first OTAs' p1 samples on the large switched sums C + E + K1
@@ -431,22 +435,20 @@ against 20.74 uV (ratio 0.997).
      - 1021, 2021
      - 77.4 uV
      - 13.9%
-     - 60.4 uV
-     - 1.281
+     - 70.2 uV
+     - 1.102
    * - ota2, both
      -
      - 222.8 uV
      -
-     - 260.8 uV
-     - 0.854
+     - 263.3 uV
+     - 0.846
 
 The floor with both sources off was 0.1 uV. The measured figure is the rms of the two seeds, and
 the spread is their difference over that rms. Both OTAs agree within 20% with white and flicker
-together, and each part does except the second OTA's flicker (ratio 1.281, the smallest term,
-with a 14% spread). Part of that flicker folds in from near 56 kHz, where the p1 and p2 samples
-of one component have opposite signs, so C and E add them, and the fold takes the folded flicker
-as uncorrelated samples. Before the two corrections above, the second OTA's white
-estimate was 316.4 uV (ratio 0.660) and its flicker 28.1 uV (ratio 2.757).
+together, and so does each part. Before the corrections above, the second OTA's white estimate
+was 316.4 uV (ratio 0.660) and its flicker 28.1 uV (ratio 2.757). Without the covariance of
+the two samples its flicker was 60.4 uV (ratio 1.281).
 
 A shorter run (``NOISE_PARTS="ota1_white ota2_white" NOISE_MS=8``, 448 samples, same seeds) read
 the held variances at the summing nodes.

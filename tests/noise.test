@@ -68,6 +68,37 @@ test noise-residual-1 {residual of the output noise behind C and the next K1} -b
         [expr {[dict get $terms residual_k] < 1e-12 * $output}] [expr {abs([dict get $terms residual_ck]) < 1e-9 * $output}]
 } -result {1 1 1 1}
 
+# With the loop gain far above 1 the summing node holds the whole input, so the covariance is
+# the input power with the sign of the harmonic band (odd multiples of fs/2 as edges). The
+# trapezoid counts half a step more at the ends of each block.
+test noise-covariance-1 {p1/p2 covariance: plus below fs/2 and near 2fs, minus near fs} -body {
+    set frequencies {}
+    for {set i 0} {$i <= 400} {incr i} { lappend frequencies [expr {500.0 * $i}] }
+    set gain [lrepeat [llength $frequencies] {1e9 0.0}]
+    set out {}
+    foreach {low high} {1e3 2e4 3e4 8e4 9e4 1.3e5} {
+        set spectrum [lmap f $frequencies { expr {$f >= $low && $f <= $high ? 1e-15 : 0.0} }]
+        lappend out [format %.2e [noise::sampled_covariance $frequencies $spectrum $gain 0.5 $gain 1.0 56e3]]
+    }
+    set out
+} -result {1.95e-11 -5.05e-11 4.05e-11}
+
+# Samples of a slow noise are fully correlated, so white samples with held_cross equal to
+# their variance fold as a flat flicker PSD of 2v/fs does
+test noise-fold-cross {a p1/p2 covariance folds as correlated samples} -body {
+    set variance 1e-9
+    set section [lindex [synth::read_captable [file join $root design captable.csv]] 2]
+    set points [synth::noise_points $spec]
+    set zero [lrepeat [llength $points] 0.0]
+    set held [dict create beta_p1 0.5 held_p1 $variance beta_p2 0.9 held_p2 $variance held_cross $variance flicker $zero]
+    set slow [dict create beta_p1 0.5 held_p1 0.0 beta_p2 0.9 held_p2 0.0 \
+        flicker [lrepeat [llength $points] [expr {2.0 * $variance / [dict get $spec fs_hz]}]]]
+    set a [fold::section_estimate $spec $section [list $held $held] $ginv]
+    set b [fold::section_estimate $spec $section [list $slow $slow] $ginv]
+    list [near [dict get $a ota1 white_uv] [dict get $b ota1 flicker_uv] 1e-9] \
+        [near [dict get $a ota2 white_uv] [dict get $b ota2 flicker_uv] 1e-9]
+} -result {1 1}
+
 test noise-sampled-spectrum {flicker above fs/2 is held with the thermal part} -body {
     noise::sampled_spectrum {1e3 2.8e4 5e4} {1.0 1.0 1.0} {5.0 3.0 2.0} 56e3
 } -result {1.0 1.0 3.0}

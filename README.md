@@ -72,7 +72,7 @@ kT/C of every switched capacitor, because ngspice has no periodic noise analysis
 801 to 835 uV of it and kT/C 241 to 314 uV. The sizing attempts and the change that is left
 (F-type damping in biquad1 and biquad3 with a quieter OTA mirror) are in `doc/failures.rst`.
 Those figures come from the first fold, which left out the noise that other capacitors take from
-each OTA's output. The corrected fold gives 1083.5 / 1043.3 / 1148.5 uV at tt / slow_cold /
+each OTA's output. The corrected fold gives 1085.8 / 1045.9 / 1150.6 uV at tt / slow_cold /
 fast_hot (`make noise`, schematic OTA and bias, not yet through the model bench), and a
 transient-noise run of biquad3 alone agrees with it within 20% for both OTAs
 (`doc/records.rst`).
