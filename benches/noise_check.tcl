@@ -446,10 +446,10 @@ proc check::run {} {
     set above [lmap f $frequencies {
         expr {$f > $fs / 2.0 ? [flicker_psd $k_flicker $f] * [interpolation $f $flicker_step] : 0.0}
     }]
-    set white_pair [lindex [noise::cascade_terms [list $section] $own $measured $flat $zero] 0]
+    set white_pair [lindex [noise::cascade_terms [list $section] $own $measured $flat $zero $fs] 0]
     set estimate [fold::section_estimate $spec $section $white_pair $ginv]
     # the flicker runs hold the bank above fs/2 as well
-    set pair [lindex [noise::cascade_terms [list $section] $own $measured $above $flicker] 0]
+    set pair [lindex [noise::cascade_terms [list $section] $own $measured $above $flicker $fs] 0]
     foreach node {ota1 ota2} {
         set part [dict get [fold::section_estimate $spec $section $pair $ginv] $node]
         dict set estimate $node flicker_uv [dict get $part total_uv]

@@ -1,4 +1,4 @@
-# Output noise of the cascade at vout from kT/C and from every OTA's held white and flicker noise, through the charge equations of both phases of every section.
+# Output noise at vout from kT/C and every OTA's held and flicker noise, through the charge equations of both phases.
 package require Tcl 8.6
 
 if {![namespace exists ::synth]} {
