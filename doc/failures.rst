@@ -306,3 +306,32 @@ Rounded sets that the cheap search passed and the full check refused
     second OTA). Fix: F picks keep B + Cs within 12 pF, each section gets its even share of the
     margin, and the search checks each node's headroom and each second OTA's load with the next
     section's pick as it goes.
+
+Output noise estimate left out the OTAs' output noise
+-----------------------------------------------------
+
+The first estimate counted each OTA's held noise only at its own summing node, times the
+capacitance switched off that node. It gave 846 uV at tt. A transient-noise run of biquad3 alone
+on transistors (``make noise-check``, schematic, tt) put the second OTA's white noise at 209 uV
+at the section output, against 316 uV from a fold through both phases that takes every output
+sample at face value, and its flicker at 77 uV against 28 uV. Three terms were missing or
+miscounted:
+
+- C, E, Ct and the next section's input capacitors sample the second OTA's output, and A
+  samples the first OTA's output in p2. In the E-form biquad3 the p2 sample taken by E is the
+  largest term (373 uV at vout at tt), because the section's DC gain from a charge on the first
+  node is 1/(C - E) with C - E only 6 units.
+- The first OTA follows only 55% (rms) of the output noise that C brings to its summing node,
+  so the fold that takes every output sample at face value read 50% high for the second OTA.
+- Flicker above fs/2 is held and folds into the band, and what folds in from near 56 kHz
+  reaches the p1 and p2 samples with opposite signs, so C and E add it. The fold had counted
+  flicker only at its own frequency.
+
+Fix: ``design/fold.tcl`` solves the charge equations of both phases for every section form (E,
+F and the core) and carries the residual, the folded flicker and the covariance of each OTA's
+two samples, and ``benches/noise.tcl`` holds each OTA at both phases' loads. The estimate rose to
+1085.8 / 1045.9 / 1150.6 uV at tt /
+slow_cold / fast_hot, against the specification's 400 uV. With the corrections the transient
+check agrees within 20% for both OTAs of biquad3 (ratios 0.969 and 0.846 with white and flicker
+together, 0.850, 1.009, 0.823 and 1.102 part by part). The white terms still read high, because
+the held model reads up to 20% high and C's coupling back to the second OTA is not modelled.
