@@ -24,10 +24,11 @@ banks:
 
 # the committed outputs must be what the committed script makes of the committed specification
 synth-check: synth loop-deck
-	git diff --exit-code -- $(GENERATED) benches/loop.sp
+	git diff --exit-code -- $(GENERATED) benches/loop.sp benches/loop_step.sp
 
 loop-deck:
 	tclsh benches/loop_deck.tcl
+	tclsh benches/loop_deck.tcl -step
 
 # LEAF CELLS
 netlists: $(NETLISTS)
