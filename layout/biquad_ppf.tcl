@@ -338,11 +338,11 @@ save tgate
 
 # OTA
 lassign [read_subckt $root/build/cells/ota.spice ota] ota_ports ota_devices
-# M8 sits beside the mirror that it copies and M9 between the halves of M7
+# The mirror is interleaved inside M6, with the step-path copies M8 and M10 at the ends.
 set ota_rows {
-    {M6 M3 M4 M8 M4 M3 M6}
+    {M8 M6 M3 M4 M4 M3 M6 M10}
     {M1 M2 M2 M1}
-    {M5 M7 M9 M7}
+    {M5 M7 M9 M11 M7 M13 M12}
 }
 edit ota
 set rows {}
@@ -358,14 +358,58 @@ foreach pattern $ota_rows {
 set ota_risers [unique {inn vss out vdd} $ota_ports $inner_nets]
 lassign [draw_block $rows $ota_risers] ota_top ota_right ota_tracks
 
-# nulling resistor and Miller capacitor right of the rows
-set rows_right [expr {$ota_right + 1.5}]
+# RESISTORS AND MILLER CAPACITOR
+# Right of the rows stand the degeneration legs, each drawn as two halves joined at the top,
+# then the nulling resistor and the Miller capacitor. The resistors start above the first
+# row's lower tracks, so that the tracks carried on to them pass under their contacts.
+set first_row_nets {}
+foreach segment [lindex $rows 0] {
+    lassign $segment model w l nf drain gate source body
+    set first_row_nets [unique $first_row_nets [list $source $body $drain]]
+}
+set resistor_y [expr {[llength $first_row_nets] * $::track_pitch + 0.5}]
+
+proc place_resistor {name device x} {
+    lassign [place_bounds $name sky130_fd_pr__res_high_po_0p35 $x $::resistor_y \
+        w [dict get $device W] l [dict get $device L] m 1 nx 1] x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {$y0 + 1.7}] [expr {$y1 - 1.7}] $x1]
+}
+
+# a resistor end to its net's track, which is carried on under the resistor
+proc end_to_track {net x y} {
+    lassign [dict get $::ota_tracks $net] ty tx1
+    wire metal2 $::track_width $tx1 $ty $x $ty
+    via via2 $x $ty
+    wire metal3 0.5 $x $ty $x $y
+    vias {via2 via1} $x $y
+}
+
+set legs {}
+dict for {name device} $ota_devices {
+    if {$name eq "R1" || ![string match *res_high_po* [dict get $device model]]} continue
+    dict lappend legs [lindex [dict get $device nets] 0] $name
+}
+set x [expr {$ota_right + 1.5}]
+dict for {joint halves} $legs {
+    if {[llength $halves] != 2} {
+        error "degeneration leg $joint has [llength $halves] halves"
+    }
+    set tops {}
+    foreach name $halves {
+        set device [dict get $ota_devices $name]
+        lassign [place_resistor [string tolower $name] $device $x] rx bottom top x
+        end_to_track [lindex [dict get $device nets] 1] $rx $bottom
+        lappend tops $rx $top
+        set x [expr {$x + 1.5}]
+    }
+    lassign $tops left top right
+    wire metal1 0.4 $left $top $right $top
+}
+
 set resistor [dict get $ota_devices R1]
 lassign [dict get $resistor nets] resistor_top resistor_bottom
-lassign [place_bounds rz sky130_fd_pr__res_high_po_0p35 $rows_right 0 \
-    w [dict get $resistor W] l [dict get $resistor L] m 1 nx 1] rx0 ry0 rx1 ry1
-set rx [expr {($rx0 + $rx1) / 2.0}]
-set resistor_ends [list [expr {$ry0 + 1.7}] [expr {$ry1 - 1.7}]]
+lassign [place_resistor rz $resistor [expr {$x + 0.5}]] rx resistor_low resistor_high rx1
+end_to_track $resistor_bottom $rx $resistor_low
 
 set miller {}
 dict for {name device} $ota_devices {
@@ -378,13 +422,6 @@ lassign [place_bounds cc sky130_fd_pr__cap_mim_m3_1 [expr {$rx1 + 4.0}] 0 \
     w [dict get [lindex $miller 0] W] l [dict get [lindex $miller 0] L] nx 1 ny [llength $miller]] \
     cx0 cy0 cx1 cy1
 
-# resistor bottom to its net's track, which is carried on to the resistor
-lassign [dict get $ota_tracks $resistor_bottom] ty tx1
-wire metal2 $::track_width $tx1 $ty $rx $ty
-via via2 $rx $ty
-wire metal3 0.5 $rx $ty $rx [lindex $resistor_ends 0]
-vias {via2 via1} $rx [lindex $resistor_ends 0]
-
 # bottom plate through a metal3 tab on the left edge
 lassign [dict get $ota_tracks $miller_bottom] ty tx1
 wire metal2 $::track_width $tx1 $ty [expr {$cx0 - 1.4}] $ty
@@ -393,13 +430,13 @@ via via2 [expr {$cx0 - 1.4}] $ty
 
 # top plate through the generator's metal4 stub on the top edge, kept 1.34 um clear of capm
 set stub_x [expr {($cx0 + $cx1) / 2.0 - 0.73}]
-set top_y [expr {max([lindex $resistor_ends 1], $cy1 + 1.5)}]
+set top_y [expr {max($resistor_high, $cy1 + 1.5)}]
 wire metal4 0.52 $stub_x [expr {$cy1 - 0.2}] $stub_x $top_y
 vias {via3 via2} $stub_x $top_y
 wire metal2 $::track_width $rx $top_y $stub_x $top_y
 via via2 $rx $top_y
-wire metal3 0.5 $rx $top_y $rx [lindex $resistor_ends 1]
-vias {via2 via1} $rx [lindex $resistor_ends 1]
+wire metal3 0.5 $rx $top_y $rx $resistor_high
+vias {via2 via1} $rx $resistor_high
 
 set ota_height [expr {$top_y + 1.0}]
 foreach net $ota_risers {
