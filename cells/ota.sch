@@ -11,12 +11,12 @@ C {devices/ipin.sym} 60 -760 0 0 {name=p4 lab=vbp}
 C {devices/iopin.sym} 180 -800 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 180 -780 0 0 {name=p6 lab=vss}
 T {FIRST STAGE} 80 -900 0 0 0.4 0.4 {}
-T {input pair 60/1.8 lvt, 108 um2 each for flicker} 80 -520 0 0 0.3 0.3 {}
-T {weak inversion, gm near 20 uS each at tt, so 6.9 pF crosses over at 0.43 MHz} 80 -500 0 0 0.3 0.3 {}
+T {input pair 80/1.8 lvt, 144 um2 each for flicker} 80 -520 0 0 0.3 0.3 {}
+T {weak inversion, gm near 23 uS each at tt, so 6.9 pF crosses over at 0.45 MHz} 80 -500 0 0 0.3 0.3 {}
 T {bulk tied to the tail, so no body effect eats headroom at 1.62 V} 80 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M1
 L=1.8
-W=60
+W=80
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l4 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M2
 L=1.8
-W=60
+W=80
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -50,11 +50,12 @@ C {devices/lab_pin.sym} 420 -370 0 0 {name=l5 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l7 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l8 sig_type=std_logic lab=tail}
-T {tail 7 fingers of the bias unit, about 2.4 uA} 340 -720 0 0 0.3 0.3 {}
+T {tail 10 fingers of 8/16, about 2.5 uA at tt} 340 -740 0 0 0.3 0.3 {}
+T {The long tail keeps its current stiff when the inputs move together. With 4 um it let a follower lose 20 dB of gain.} 340 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -640 0 0 {name=M5
-L=4
-W=14
-nf=7
+L=16
+W=80
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,10 +70,11 @@ C {devices/lab_pin.sym} 320 -610 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 -670 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -640 0 0 {name=l11 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 320 -640 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {mirror 12/8, 96 um2 each, degeneration cuts its share of the noise} 80 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=M3
-L=8
-W=12
+T {lvt mirror 48/2, 96 um2 each, degeneration cuts its share of the noise} 80 -220 0 0 0.3 0.3 {}
+T {The low Vt puts nd level with n1, so M1 and M2 see the same drain voltage.} 80 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -250 0 0 {name=M3
+L=2
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -81,16 +83,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -280 0 0 {name=l13 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 220 -220 0 0 {name=l14 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l15 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 220 -250 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=M4
-L=8
-W=12
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -250 0 0 {name=M4
+L=2
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -99,18 +101,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -280 0 0 {name=l17 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 420 -220 0 0 {name=l18 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l19 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {each leg about 140 kohm in two halves, drawn as a U} 80 40 0 0 0.3 0.3 {}
+T {each leg about 120 kohm in two halves, drawn as a U} 80 40 0 0 0.3 0.3 {}
 T {I R near 0.15 V at tt, taken from the 0.3 V that M4 keeps over vdsat} 80 60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -120 0 0 {name=R2
 W=0.35
-L=75
+L=60
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -119,7 +121,7 @@ C {devices/lab_pin.sym} 200 -150 0 0 {name=l22 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 180 -120 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 -20 0 0 {name=R3
 W=0.35
-L=75
+L=60
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -128,7 +130,7 @@ C {devices/lab_pin.sym} 200 -50 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 -20 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 -120 0 0 {name=R4
 W=0.35
-L=75
+L=60
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -137,7 +139,7 @@ C {devices/lab_pin.sym} 400 -150 0 0 {name=l28 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 -20 0 0 {name=R5
 W=0.35
-L=75
+L=60
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -164,7 +166,7 @@ C {devices/lab_pin.sym} 720 -610 0 0 {name=l33 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 720 -670 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 -640 0 0 {name=l35 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 720 -640 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {M6 in weak inversion for gm; n1 then leaves M4 its headroom} 740 -200 0 0 0.3 0.3 {}
+T {M6 8/2 in weak inversion for gm, its Vgs sets n1 level with nd} 740 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=M6
 L=2
 W=8

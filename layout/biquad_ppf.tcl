@@ -342,7 +342,8 @@ lassign [read_subckt $root/build/cells/ota.spice ota] ota_ports ota_devices
 set ota_rows {
     {M8 M6 M3 M4 M4 M3 M6 M10}
     {M1 M2 M2 M1}
-    {M5 M7 M9 M11 M7 M13 M12}
+    {M7 M9 M11 M7 M13 M12}
+    {M5}
 }
 edit ota
 set rows {}
