@@ -307,7 +307,7 @@ tail keeps only 0.26 V, the follower gain stayed at 67.7 dB.
 Fix: the mirror is nfet_01v8_lvt 48/2, whose lower Vt puts nd level with n1 (0.562 and 0.574 V at
 tt), and the tail is ten fingers of 8/16, which keeps its current stiff. The pair is 80/1.8 so that
 the tail keeps its headroom, and each degeneration leg is 2 x 60 um (about 120 kohm, 0.151 V at tt).
-The follower gain is 86.2, 80.8 and 90.4 dB at tt, slow_cold and fast_hot. The OTA part is 255,
+The model's characterisation now reads 86.5, 81.1 and 90.8 dB at tt, slow_cold and fast_hot. The OTA part is 255,
 240 and 281 uV (thermal 249 and 275 uV, flicker 55 and 54 uV at tt and fast_hot) at 4.00 uA an OTA.
 
 Note that the step path overshoots on the largest rising step. With 0.8 V into the largest load
