@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 420 -430 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l7 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l8 sig_type=std_logic lab=tail}
 T {tail 10 fingers of 8/16, about 2.5 uA at tt} 340 -740 0 0 0.3 0.3 {}
-T {The long tail keeps its current stiff when the inputs move together. With 4 um it let a follower lose 20 dB of gain.} 340 -720 0 0 0.3 0.3 {}
+T {The long tail keeps its current stiff when the inputs move together. At 8 um a follower kept only 68 dB at slow_cold.} 340 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -640 0 0 {name=M5
 L=16
 W=80
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 720 -280 0 0 {name=l37 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 720 -220 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 -250 0 0 {name=l39 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {Cc 6.9 pF, five 26 um plates, sets the held noise near 1.5 beta kT/Cc} 540 -560 0 0 0.3 0.3 {}
+T {Cc 6.9 pF, five 26 um plates, set by the held noise and the 0.4 MHz floor} 540 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -420 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -450 0 0 {name=l41 sig_type=std_logic lab=nz}
 C {devices/lab_pin.sym} 540 -390 0 0 {name=l42 sig_type=std_logic lab=out}
