@@ -50,12 +50,13 @@ C {devices/lab_pin.sym} 420 -370 0 0 {name=l5 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l7 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l8 sig_type=std_logic lab=tail}
-T {tail 10 fingers of 8/16, about 2.5 uA at tt} 340 -740 0 0 0.3 0.3 {}
-T {The long tail keeps its current stiff when the inputs move together. At 8 um a follower kept only 68 dB at slow_cold.} 340 -720 0 0 0.3 0.3 {}
+T {tail 9 fingers of 6/12, about 2.4 uA at tt} 340 -760 0 0 0.3 0.3 {}
+T {The long tail keeps its current stiff when the inputs move together. At 8 um a follower kept only 72 dB at slow_cold.} 340 -740 0 0 0.3 0.3 {}
+T {Its gate area loads vbp in all eight OTAs, so 16 um slowed the bias start-up to 74 us.} 340 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -640 0 0 {name=M5
-L=16
-W=80
-nf=10
+L=12
+W=54
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

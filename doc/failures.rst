@@ -304,14 +304,21 @@ tail keeps only 0.26 V, the follower gain stayed at 67.7 dB.
 - Mirror nfet_01v8_lvt 24/2 with a tail of 4/8 fingers: 77 dB at tt but 65.7 dB at slow_cold, and
   no operating point at fast_hot in the follower.
 
-Fix: the mirror is nfet_01v8_lvt 48/2, whose lower Vt puts nd level with n1 (0.562 and 0.574 V at
-tt), and the tail is ten fingers of 8/16, which keeps its current stiff. The pair is 80/1.8 so that
-the tail keeps its headroom, and each degeneration leg is 2 x 60 um (about 120 kohm, 0.151 V at tt).
-The model's characterisation now reads 86.5, 81.1 and 90.8 dB at tt, slow_cold and fast_hot. The OTA part is 255,
-240 and 281 uV (thermal 249 and 275 uV, flicker 55 and 54 uV at tt and fast_hot) at 4.00 uA an OTA.
+Fix: the mirror is nfet_01v8_lvt 48/2, whose lower Vt puts nd level with n1 (0.547 and 0.574 V at
+tt), and the tail is a long device that keeps its current stiff. The pair is 80/1.8 so that the
+tail keeps its headroom, and each degeneration leg is 2 x 60 um (about 120 kohm, 0.151 V at tt).
 
-Note that the step path overshoots on the largest rising step. With 0.8 V into the largest load
-at slow_cold the output peaks about 90 mV above its final value 4.6 us after the step, and it is
-within 0.5 mV of it at 8.5 us. A pull-up on the switch gate (M11) four times as strong left the
+The tail's length then met the bias start-up. Ten fingers of 8/16 gave a follower gain of 80.8 dB
+at slow_cold, but their 1280 um2 of gate in each OTA loads vbp, and the bias took 74 us to start
+at tt (``startup``, schematic) where it took 1.5 us before. One mismatch sample at fast_hot did not
+start within its 1.3 ms run. Nine fingers of 4/8 started within 26.6 us in every sample but kept
+only 72.2 dB at slow_cold. We kept nine fingers of 6/12, which start within 47.4 us in every
+sample at every corner and keep 81.6, 81.6 and 82.8 dB as a follower at tt, slow_cold and fast_hot
+(the follower of the model's characterisation copied with 7.8 pF). The OTA part is 258, 243 and
+283 uV (thermal 252 and 278 uV, flicker 54 uV at tt and fast_hot) at 3.93 uA an OTA at tt.
+
+Note that the step path overshoots on the largest rising step. With the tail of 8/16 and 0.8 V
+into the largest load at slow_cold, the output peaked about 90 mV above its final value 4.6 us
+after the step and was within 0.5 mV of it at 8.5 us (0.513 mV with the tail kept, ``step``). A pull-up on the switch gate (M11) four times as strong left the
 peak at 1.300 V against 1.304 V. A step path of six units in place of eight raised it to 1.353 V and
 left 6.4 mV at 8.5 us, so the eight units were kept.
