@@ -26,11 +26,12 @@ banks:
 # the committed outputs must be what the committed script makes of the committed specification,
 # and each hand-written section netlist must have the form that the capacitor table gives it
 synth-check: synth loop-deck
-	git diff --exit-code -- $(GENERATED) benches/loop.sp
+	git diff --exit-code -- $(GENERATED) benches/loop.sp benches/loop_step.sp
 	tclsh design/section_forms.tcl design/captable.csv spice
 
 loop-deck:
 	tclsh benches/loop_deck.tcl
+	tclsh benches/loop_deck.tcl -step
 
 # the OTA noise model that the synthesis reads, fitted to the OTA's .noise at fast_hot
 ota-noise: build/cells/ota.spice build/cells/bias.spice
