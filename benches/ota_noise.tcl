@@ -86,11 +86,9 @@ proc ota_noise::run {} {
     set corner [noise::environment SIGNOFF_CORNER]
     set spec [synth::read_spec [file join $root design jorvaf.spec]]
 
-    set loads {}
-    foreach load $loads_pf { dict set loads load_$load [dict create load_pf $load] }
     set deck_path [file join $dir ota_noise.sp]
     set fd [open $deck_path w]
-    puts -nonewline $fd [noise::deck $header $netlist $loads $dir]
+    puts -nonewline $fd [noise::deck $header $netlist $loads_pf $dir]
     close $fd
     foreach old [glob -nocomplain -directory $dir noise.raw gain_*.raw] { file delete $old }
     set log_path [file join $dir ota_noise.log]
