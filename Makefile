@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNERS := tt slow_cold fast_hot
 CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high
 JOBS := $(shell nproc)
+YIELD_JOBS ?= 2
 
 .PHONY: all synth banks synth-check ota-noise netlists rtl loop-deck layout layout-png plots check tests signoff characterise noise noise-check crossings mismatch response yield edge clean
 
@@ -139,7 +140,7 @@ response: netlists rtl layout
 
 # the self-test on the model over 100 fixed-seed mismatch samples at tt, outside sign-off
 yield: netlists rtl layout
-	-signoff sim benches/records.toml yield --corner tt --samples 100 -j 2 --out build/records/yield
+	-signoff sim benches/records.toml yield --corner tt --samples 100 -j $(YIELD_JOBS) --out build/records/yield
 	test -s build/records/yield/spec/values.csv
 
 # the model and the transistors at fs/17, near the passband's last peak, outside sign-off

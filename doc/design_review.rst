@@ -7,8 +7,9 @@ simulation. The table keeps each fault that they could show, with the fix taken 
 run that covers it. A second review of the plan added the cases S1 to S4. A review of the landed
 circuit (netlists, single-block runs at each corner, the CI run's waveforms, the synthesis against
 specifications it was never run on) added T1 to T13, and a review of the changes that followed
-added the V cases. Where the covering
-run does not exist yet, the table says so, and the item stands in ``signoff/pending``.
+added the V cases. The noise change (F-type damping, a quiet OTA, larger capacitor budgets and an
+offset-blind self-test) was reviewed in the same way and added N1 to N5. Where the covering run
+does not exist yet, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -274,8 +275,9 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
        vout against 104.6 mV (judge A) and 125 mV (judge B) of margin, so about 12% of good parts
        would fail the self-test.
      - serious
-     - The larger mirror cuts the OTA offset. F-type damping in biquad3 would cut its offset gain
-       from 29.7 to 3.9. The five-sample tone run records the offset at vout.
+     - Every plain section is now F type, which cuts the OTAs' offset gains to vout (biquad3's
+       first OTA from 26 to 3.3 in the synthesis report), and the quiet OTA's mirror is larger.
+       The five-sample tone run and the model's yield record give the offset at vout.
      - ``make mismatch`` (offset_mv); ``selftest_model_mismatch`` (five samples); ``make yield``
        (100 samples of the model, doc/records.rst)
    * - V7
@@ -310,3 +312,41 @@ run does not exist yet, the table says so, and the item stands in ``signoff/pend
      - minor
      - None in this change: the bias is within its 2 uA and the figure is recorded here.
      - ``startup`` (bias_ua)
+   * - N1
+     - At a Miller capacitor of 6.1 pF a class-A second stage that slews 0.2 V/us into 10 pF needs
+       about 5.2 uA an OTA, 38 to 40 uA for the filter, and the earlier class-A and large-Cc
+       attempts lost THD and gain at slow_cold.
+     - serious
+     - The OTA keeps a fixed 1.4 uA pull-up and adds a step path (M8 to M13) that conducts only
+       while M6's current falls below about a quarter of its rest value, so it adds no noise at
+       rest. The path is shown on its own: the loop margin with the path held on, the settling of
+       a 0.8 V step into the largest load, and the path's current at the end of the phase.
+     - project rows ``step_phase_margin`` (``loop_step``), ``step_settling`` and ``step_path_off``
+       (``step``) at three corners; ``supply_current``, ``thd_1k75`` (``tone``)
+   * - N2
+     - A degeneration drop of about 0.21 V in the mirror leaves M4 at the edge of saturation at
+       fast_hot, and the first-stage gain, and with it the core's pole radius, can fall tenfold.
+     - serious
+     - The mirror is nfet_01v8_lvt 48/2 with two 60 um res_high_po in each leg (0.151 V at tt),
+       whose lower threshold puts M4's drain level with M6's gate, and the tail is long enough to
+       keep its current as the common mode moves.
+     - project row ``ota_dc_gain`` (the lowest OTA gain that the model's characterisation reads,
+       at least 75 dB at every corner); the core's pole row of N5 is not built yet
+   * - N3
+     - With a reference sampled from vout, no single step sets judge A between a good part and one
+       3 dB low, and a stopband leak enters a reference sampled on the fs/8 tone.
+     - serious
+     - Not built yet: the present self-test judges against the fixed vth.
+     - none yet (``signoff/pending``: selftest_offset_blind)
+   * - N4
+     - A reference held 5.14 ms on 1.8 pF droops about 171 mV at fast_hot through switch leakage.
+     - serious
+     - Not built yet, as N3.
+     - none yet (``signoff/pending``: selftest_offset_blind)
+   * - N5
+     - At 3294 Hz a good core reads -0.003 dB against a design value of -0.154 dB, so no gain limit
+       near the ripple peak separates a good core from 3.6e-4 of radius error.
+     - serious
+     - Not built yet: the core's fitted pole radius and angle against targets at each corner's OTA
+       gain.
+     - none yet (``signoff/pending``: core_pole_row)

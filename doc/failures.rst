@@ -275,13 +275,15 @@ Synthesis for the whole noise estimate
 These notes come from runs of ``tclsh design/synth.tcl`` with the OTA noise model that
 ``make ota-noise`` fits to the .noise of the OTA schematic at fast_hot.
 
-No set holds 360 uV with the present OTA
-    The quietest set within the other budgets estimates 606.7 uV at fast_hot (fold::estimate), at
-    1907 units with every plain section in F form. The OTAs give 581.6 uV of it and kT/C 173.0 uV.
-    The OTA part hardly falls with the capacitor size, because the held charge and the gain from
-    a summing node to vout both scale with the capacitors, so more units only reduce the kT/C. With
-    every plain section in E form the best set estimates 1138.7 uV. The quieter OTA must close the
-    rest.
+No set held 360 uV with the first OTA
+    With the noise model fitted to the OTA of the first design, the quietest set within the other
+    budgets estimated 606.7 uV at fast_hot (fold::estimate), at 1907 units with every plain
+    section in F form. The OTAs gave 581.6 uV of it and kT/C 173.0 uV. The OTA part hardly falls
+    with the capacitor size, because the held charge and the gain from a summing node to vout both
+    scale with the capacitors, so more units only reduce the kT/C. With every plain section in E
+    form the best set estimated 1138.7 uV. Fix: the quiet OTA below. With its noise model
+    (``make ota-noise``) the synthesis keeps 1315 units at 320.4 uV, every plain section in F form,
+    and the noise bench gives 309.9 uV at fast_hot on that set (``make noise``, schematic).
 
 A fit linear in beta and load missed the held noise by 24%
     The held noise falls with the load (at beta 0.2 from 69.6 uV at 1 pF to 48.8 uV at 12 pF)

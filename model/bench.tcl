@@ -110,6 +110,15 @@ proc model::bench {} {
     puts [format "gain_1k75_db = %.4f" $gain_1k75_db]
     puts [format "vout_offset_mv = %.2f" $offset_mv]
 
+    # OTA GAIN
+    # The characterisation drives both inputs of each OTA, so its gain counts common-mode rejection
+    # as well and reads lower than an integrator sees.
+    set gains {}
+    foreach index {1 2 3} {
+        foreach ota {1 2} { lappend gains [dict get $values s${index}_ota${ota}_gain] }
+    }
+    puts [format "ota_gain_min_db = %.2f" [expr {20.0 * log10([tcl::mathfunc::min {*}$gains])}]]
+
     # NOISE
     puts "noise: an estimate from 300 Hz to 3.4 kHz from OTA .noise and the kT/C of every switched capacitor (benches/noise.tcl), because ngspice has no periodic noise analysis"
     foreach name {noise_ktc_uvrms noise_ota_uvrms noise_uvrms} {
