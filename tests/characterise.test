@@ -102,8 +102,10 @@ test characterise-check-1 {the ideal core passes its own check} -body {
     set ideal [characterise::ideal_core]
     set fit [dict create coefficients [dict merge [dict get $ideal coefficients] {s4_v1_bias 0 s4_out_bias 0}] \
         residual_v1 1e-5 residual_out 1e-5 rms_v1 0.05 rms_out 0.05]
-    lmap value [characterise::check_core $fit $ideal] { format %.4f $value }
-} -result {0.9839 0.3835}
+    lassign [characterise::check_core $fit $ideal] radius angle
+    lassign [dict get $ideal pole] ideal_radius ideal_angle
+    list [format %.4f $radius] [expr {abs($angle - $ideal_angle) < 1e-9}] [expr {abs($angle - 0.3834) < 0.001}]
+} -result {0.9839 1 1}
 
 test characterise-check-2 {a swapped sign fails the check} -body {
     set ideal [characterise::ideal_core]

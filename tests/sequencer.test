@@ -19,8 +19,10 @@ set sections [synth::read_captable [file join $root design captable.csv]]
 
 test sequencer-1.1 {bank capacitance is the count times the 5 um unit at 2 fF/um2 on 5.15 um sides} -body {
     set params [sequencer_bench::parameters $spec $sections]
-    list [format %.5e [dict get $params s1_d]] [format %.5e [dict get $params s3_k2]]
-} -result {1.14577e-11 1.06090e-13}
+    set d [dict get [lindex $sections 0] caps D]
+    set k2 [dict get [lindex $sections 2] caps K2]
+    list [format %.5e [expr {[dict get $params s1_d] / $d}]] [format %.5e [expr {[dict get $params s3_k2] / $k2}]]
+} -result {5.30450e-14 5.30450e-14}
 
 test sequencer-1.2 {every name of the parameter file, once} -body {
     set params [sequencer_bench::parameters $spec $sections]
@@ -50,8 +52,10 @@ test sequencer-1.4 {core coefficients place the synthesis' core poles} -body {
 
 test sequencer-1.5 {core input step has the sign of -K2 and its size} -body {
     set params [sequencer_bench::parameters $spec $sections]
-    format %.5f [expr {[dict get $params s4_out_step] / [dict get $params s4_out_v1]}]
-} -result -0.09756
+    set core [dict get [lindex $sections 3] caps]
+    list [expr {[dict get $params s4_out_step] < 0}] \
+        [format %.5f [expr {[dict get $params s4_out_step] / [dict get $params s4_out_v1] + double([dict get $core K2]) / [dict get $core A]}]]
+} -result {1 0.00000}
 
 test sequencer-1.6 {a table without the core fails} -body {
     sequencer_bench::parameters $spec [lrange $sections 0 2]
