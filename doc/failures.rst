@@ -391,3 +391,19 @@ into the largest load at slow_cold, the output peaked about 90 mV above its fina
 after the step and was within 0.5 mV of it at 8.5 us (0.513 mV with the tail kept, ``step``). A pull-up on the switch gate (M11) four times as strong left the
 peak at 1.300 V against 1.304 V. A step path of six units in place of eight raised it to 1.353 V and
 left 6.4 mV at 8.5 us, so the eight units were kept.
+
+Planted layout fault that no longer bit
+---------------------------------------
+
+The layout fault ``ppf_triple_mirror`` gave the mirrored triple of an odd capacitor to the wrong
+capacitor. With the core of 372 units every capacitor count is even, so no triple is placed, the
+patched script drew the same array, and LVS still matched (``signoff run signoff/biquad_ppf.toml``,
+fault stage). Fix: the fault ``ppf_pair_count`` makes the pair count's test off by one, which draws
+the last active pair as two spare dummies and one capacitor two units short. LVS catches it.
+
+OTA noise model's deck after the estimate changed
+-------------------------------------------------
+
+``make ota-noise`` stopped on "no such vector load_1.0p" once the noise bench's deck took a list of
+loads in place of a dictionary of named loads. Fix: the model's generator passes its list of loads.
+
