@@ -127,6 +127,53 @@ judge. Five samples say little about the tails: the design review (case
 V6) estimates 74 mV sigma of offset at vout from 2.54 mV sigma of OTA offset, against 27.9 mV sigma
 in these five samples. The self-test's yield over many samples is a record of the model.
 
+With the quiet OTA and the F-type set of 1315 units, the same five samples
+(``make mismatch``, extracted core, run of commit c4c579e) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - nominal
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - Gain error at 1.75 kHz
+     - +0.003 dB
+     - -0.009 dB
+     - +0.001 dB
+     - -0.001 dB
+     - +0.006 dB
+     - +0.010 dB
+   * - DC offset at vout
+     - +0.2 mV
+     - +1.1 mV
+     - -7.5 mV
+     - -13.4 mV
+     - +2.2 mV
+     - +1.3 mV
+   * - THD at 0.8 Vpp
+     - -64.6 dBc
+     - -62.4 dBc
+     - -66.1 dBc
+     - -65.6 dBc
+     - -62.7 dBc
+     - -62.2 dBc
+   * - Supply current
+     - 32.6 uA
+     - 29.1 uA
+     - 30.0 uA
+     - 32.7 uA
+     - 35.1 uA
+     - 34.9 uA
+
+The offset at vout has a sample sigma of 6.9 mV over these five samples (-13.4 to +2.2 mV), against
+27.9 mV before. F-type damping cut the OTAs' offset gains to vout, most in biquad3, and the quiet
+OTA's mirror is larger. The sigma over 100 samples of the model is in "Self-test yield on the
+model".
+
 Phase generator
 ---------------
 
@@ -313,6 +360,38 @@ sigma of 75 mV over the 99 samples, against nominal margins of 102 mV (judge A) 
 74 mV from the OTAs' offset (case V6). In sample 72 the characterisation stopped both times
 because the fitted core's pole radius came out at 0.98597, 2.1e-3 above the design's, which is
 outside the fit's bound of 1e-3. Its cause was not examined.
+
+With the quiet OTA and the F-type set of 1315 units (``make yield``, run of commit c4c579e),
+every one of the 100 samples was characterised, the core fit held its bounds in each, and the
+self-test passed in all 100. Over the 100 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range
+     - Sigma
+   * - DC offset at vout, model
+     - -13.1 to +21.9 mV
+     - 7.2 mV
+   * - OTA input offset, each of the six plain OTAs
+     - -4.0 to +4.4 mV
+     - 1.2 to 1.4 mV
+   * - Passband ripple, model
+     - 0.525 to 0.638 dB
+     - 0.021 dB
+   * - Judge A, 8th highest strobe above vth
+     - 87.6 to 126.7 mV
+     - 7.6 mV
+   * - Judge B, highest strobe below vth
+     - 103.0 to 141.9 mV
+     - 7.6 mV
+   * - Judge A decisions above vth
+     - 18 to 22 of 64
+     -
+
+The offset sigma of 7.2 mV is within the 15 mV aim, and the smallest judge margin is 87.6 mV, so
+the offset no longer costs yield. The comparator's trip point was drawn as before (3.1 mV sigma).
 
 Output noise, corrected fold and transient check
 -------------------------------------------------

@@ -6,10 +6,12 @@ least 38 dB down at 4.7 kHz, clocked at 56 kHz from one 1.8 V supply, with a sel
 production tester runs in under 15 ms. It is delivered as a hard block.
 
 The filter is four cascaded stray-insensitive two-integrator biquads with single-ended Miller OTAs
-referred to vcm. The highest-Q section (Q 11.5) uses partial positive feedback around its second
-integrator, and it is drawn: `layout/biquad_ppf.tcl` places its two OTAs, its 20 switches and a
-common-centroid array of 218 MIM units in Magic, and every whole-filter bench simulates its extracted
-netlist. A SystemVerilog sequencer runs the self-test through an input multiplexer and a StrongARM
+referred to vcm. The three plain sections are damped around their second integrator (F type), which
+keeps each first OTA's summing node light and so its noise and offset gain low. The OTA has a
+degenerated mirror, a 6.9 pF Miller capacitor and a pull-up path that conducts only on large rising
+steps. The highest-Q section (Q 11.5) uses partial positive feedback around its second integrator,
+and it is drawn: `layout/biquad_ppf.tcl` places its two OTAs, its 20 switches and a common-centroid
+array of 372 MIM units in Magic, and every whole-filter bench simulates its extracted netlist. A SystemVerilog sequencer runs the self-test through an input multiplexer and a StrongARM
 comparator, whose inputs see matched 10 kohm and 0.5 pF networks and whose threshold is decoupled on
 chip.
 
