@@ -7,18 +7,22 @@ Description
 -----------
 
 Jorvaf band-limits the voice pickup ahead of an 8 kS/s codec. It passes 0 to 3.4 kHz with at
-most 0.61 dB of ripple and rejects 4.7 kHz by 44.97 dB (model, worst corner). The filter is
-clocked at 56 kHz and draws 33.3 uA from one 1.8 V supply at tt. A self-test started by one pin
+most 0.59 dB of ripple and rejects 4.7 kHz by 44.95 dB (model, worst corner), with at most 310 uV
+rms of output noise from 300 Hz to 3.4 kHz (estimate, worst corner). The filter is clocked at
+56 kHz and draws 32.6 uA from one 1.8 V supply at tt. A self-test started by one pin
 checks the passband and the stopband with the filter's own comparator in 7.49 ms and reports a
 pass bit. The current and the self-test time come from the transistors with the extracted core.
 Every figure is from the CI run of the table below.
 
 The filter is four cascaded stray-insensitive two-integrator biquads. Each section's zeros sit at
 half the clock rate, formed by its input capacitors, so the response falls steeply above 4 kHz and
-has a deep notch at 28 kHz. The last section (Q 11.5) uses partial positive feedback around its
-second integrator, and it is the drawn core of the block. Every capacitor is a whole count of one
-5 um by 5 um MIM unit, 1306 units in all. The OTAs are single-ended Miller two-stage amplifiers
-referred to the mid-rail input vcm.
+has a deep notch at 28 kHz. The three plain sections are damped by a switched capacitor around
+their second integrator (F type), chosen for noise, because it keeps the first OTA's summing node
+light. The last section (Q 11.5) uses partial positive feedback around its second integrator, and
+it is the drawn core of the block. Every capacitor is a whole count of one 5 um by 5 um MIM unit,
+1315 units in all. The OTAs are single-ended Miller two-stage amplifiers referred to the mid-rail
+input vcm, with a degenerated mirror and a pull-up path that conducts only on large rising
+steps.
 
 .. code-block:: text
 
@@ -114,7 +118,7 @@ ranges and mismatch samples are recorded in ``doc/records.rst``. No trim is need
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit e3b4372 (``.ci/run`` on a clean clone, which runs
+Every figure below comes from the CI run of commit @COMMIT@ (``.ci/run`` on a clean clone, which runs
 ``signoff run`` on ``signoff/jorvaf.toml`` and ``signoff/biquad_ppf.toml``). The source column says
 what was simulated: "model" is the real-number SystemVerilog model with its parameters from
 simulations of the blocks at the same corner (the core's from its extracted netlist), "extracted"
@@ -133,86 +137,87 @@ other sections on the schematic with estimated wire loads, and "schematic" is a 
      - Source, bench
    * - Gain at 1.75 kHz
      - 0.8 Vpp out
-     - -0.169 dB
-     - -0.166 dB
-     - -0.164 dB
-     - design -0.193 dB +/- 0.6 dB
+     - -0.153 dB (five mismatch samples -0.147 to -0.166 dB)
+     - -0.156 dB
+     - -0.153 dB
+     - design -0.156 dB +/- 0.6 dB
      - extracted, tone
    * - Gain at DC
      -
-     - -0.598 dB
-     - -0.598 dB
-     - -0.595 dB
+     - -0.562 dB
+     - -0.549 dB
+     - -0.548 dB
      -
      - model
    * - Passband ripple
      - DC to 3.4 kHz
-     - 0.610 dB
-     - 0.566 dB
-     - 0.573 dB
+     - 0.585 dB (100 mismatch samples 0.525 to 0.638 dB, sigma 0.021 dB)
+     - 0.576 dB
+     - 0.559 dB
      - 0.7 dB max
      - model
    * - Loss at 4.7 kHz
      -
-     - 44.97 dB (transistors), 44.98 dB (model)
-     - 44.98 dB
-     - 44.99 dB
+     - 44.98 dB (transistors), 44.96 dB (model)
+     - 44.95 dB
+     - 44.97 dB
      - 38 dB min
      - extracted (stopband, tt), model
    * - Loss at 7 kHz
      -
-     - 81.9 dB
-     - 81.9 dB
-     - 81.9 dB
+     - 82.0 dB
+     - 82.0 dB
+     - 82.0 dB
      -
-     - model
+     - synthesis (design value)
    * - Output noise, 300 Hz to 3.4 kHz
      - estimate
-     - 846 uV rms
-     - 818 uV rms
-     - 892 uV rms
-     - 400 uV rms max (not met)
+     - 277.8 uV rms
+     - 256.7 uV rms
+     - 309.9 uV rms
+     - 400 uV rms max
      - model (OTA .noise and kT/C)
    * - THD at 1.75 kHz
      - 0.8 Vpp out
-     - -70.4 dBc
-     - -72.2 dBc
-     - -74.7 dBc
+     - -64.6 dBc (five mismatch samples -62.2 to -66.1 dBc)
+     - -68.1 dBc
+     - -60.5 dBc
      - -50 dBc max (at tt)
      - extracted, tone
    * - DC offset at vout
      -
-     - 0.70 mV
-     - 0.71 mV
-     - 1.38 mV
+     - +0.19 mV nominal; -13.4 to +2.2 mV over five mismatch samples (extracted); sigma 7.2 mV,
+       -13.1 to +21.9 mV over 100 mismatch samples (model)
+     - +0.25 mV
+     - +0.13 mV
      -
-     - extracted, tone (no mismatch)
+     - extracted, tone; mismatch: make mismatch, make yield
    * - Supply current
      - clocked at 56 kHz
-     - 33.3 uA
-     - 29.5 uA
-     - 39.7 uA
+     - 32.6 uA (five mismatch samples 29.1 to 35.1 uA)
+     - 28.5 uA
+     - 40.1 uA
      - 40 uA max (at tt)
      - extracted, tone
    * - OTA phase margin, worst of 16 loops
      - largest switched load
-     - 98.3 deg
-     - 108.0 deg
-     - 92.4 deg
+     - 80.3 deg
+     - 87.4 deg
+     - 76.4 deg
      - 55 deg min
      - schematic, loop
    * - Bias start-up after the supply ramp
      - 1 us and 1 ms ramps
-     - 1.48 us
-     - 1.52 us
-     - 1.45 us
+     - 44.2 us (five mismatch samples up to 47.4 us)
+     - 41.8 us
+     - 43.7 us
      - 100 us max
      - schematic, startup
    * - Comparator trip, vout - vth
      - rising and falling
-     - -0.48 to +0.44 mV
-     - -0.37 to +0.34 mV
-     - -0.46 to +0.46 mV
+     - -0.06 to +0.86 mV (five mismatch samples -5.03 to +2.89 mV)
+     - -0.47 to +0.40 mV
+     - -0.31 to +0.61 mV
      - +/- 15 mV
      - schematic, comparator
    * - Self-test duration
@@ -231,17 +236,19 @@ other sections on the schematic with estimated wire loads, and "schematic" is a 
      - extracted at tt, model at every corner
    * - Model gain less transistor gain
      - 1.75 kHz, same stimulus
-     - +0.0016 dB
+     - +0.0010 dB
      -
      -
      - +/- 0.3 dB
      - agree
 
 The output noise is an estimate, because ngspice has no periodic noise analysis and its devices
-are silent in transient. It folds each OTA's .noise to vout through its noise gain and adds the
-kT/C of every switched capacitor. The OTAs give most of it (848 uV at fast_hot against 319 uV of
-kT/C), so the filter misses its 400 uV limit at every corner. This is the block's one open row (see
-Open items).
+are silent in transient. It folds each OTA's .noise through the charge equations of both clock
+phases of its section, counting every capacitor that samples an OTA's output, and adds the kT/C of
+every switched capacitor. At fast_hot the OTAs give 239.5 uV and kT/C 196.6 uV. A transient-noise
+run of one section on transistors checks the fold (``doc/records.rst``). The spread over mismatch
+samples comes from ``make mismatch`` (five samples of the whole filter) and ``make yield`` (100
+samples of the model).
 
 The curves below are drawn by ``doc/plots.tcl`` (``make plots``) from the same CI run. The
 frequency response is the model's at each corner, with the transistors' measured points (gain at
@@ -293,10 +300,10 @@ in which vout holds, and the sequencer counts the decisions above vth.
 done rises 419 clock periods (7.49 ms) after the first clock edge that follows test. pass is
 asserted with done when both judges hold. Both stay until the next start or reset, test_en drops
 and the input returns to vin. Edges on test during a run are ignored, and rst_n low clears pass and
-done. In the transistor run at tt, the 8th highest strobe of judge A lay 106.2 mV above vth
-(22 of 64 above it), and the highest strobe of judge B lay 123.5 mV below vth. The comparator's
-trip point stays within 5.2 mV over five mismatch samples, but the OTAs' offsets move vout by about
-75 mV rms, which costs yield (see Open items). Hold test low while rst_n is low.
+done. In the transistor run at tt, the 8th highest strobe of judge A lay @ST_AM@ mV above vth
+(@ST_A@ of 64 above it), and the highest strobe of judge B lay @ST_BM@ mV below vth. Over 100
+mismatch samples of the model the self-test passed in every one, with at least 87.6 mV left on each
+judge. Hold test low while rst_n is low.
 
 .. image:: selftest.png
 
@@ -315,7 +322,7 @@ Views delivered:
    * - Sections, switch sets, input multiplexer, top level (``jorvaf``)
      - SPICE in ``spice/``; the capacitor banks are generated by ``design/synth.tcl``
    * - Layout of the core (biquad_ppf)
-     - Magic Tcl in ``layout/biquad_ppf.tcl``, built by ``make layout``; 76,155 um2, picture in
+     - Magic Tcl in ``layout/biquad_ppf.tcl``, built by ``make layout``; 156,207 um2, picture in
        ``biquad_ppf_layout.png``
    * - Real-number model
      - SystemVerilog in ``model/``, top module ``jorvaf_model``, runs in Icarus Verilog 13
@@ -341,23 +348,20 @@ written by ``model/characterise.tcl`` from simulations at the chosen corner.
 Open items
 ----------
 
-- Output noise is not met. The estimate is 818 to 892 uV rms against 400 uV, and the OTAs set it.
-  The change that is left is F-type damping in biquad1 and biquad3 with a quieter OTA mirror,
-  which changes the capacitor set. The estimate also leaves out a small term of each OTA's own
-  output noise (1 to 7%), so it can only read low.
-- Self-test yield. The OTAs' offsets move the DC level of vout by about 75 mV rms, against judge
-  margins of about 102 mV and 126 mV at tt, so the self-test fails about one good part in eight
-  (86 of 99 model samples passed, ``make yield``). The same damping change cuts biquad3's offset
-  gain from 29.7 to 3.9.
 - Only the core (biquad_ppf) is drawn. The other sections, the bias, the phase generator, the
   input multiplexer and the comparator have no layout yet, so the block's area and its full
   extracted figures are open.
 - The synthesis counts a charge loss of 0.14% in the drawn core (C, K1 and A), fitted from the
-  core's extracted transient at tt. It must be fitted again whenever the OTA or the core's layout
-  changes.
-- The core's input couples 128 fF into the bottom plates of A and Cs. It is harmless while the
-  input moves only in p1, but it should be routed away or shielded when the core is drawn again.
+  core's extracted transient at tt on the earlier core. It has not been derived again for the
+  present core and OTA.
+- The self-test judges vout against the fixed vth, so the DC offset at vout takes from one judge's
+  margin what it gives the other. With the present design this leaves at least 87.6 mV on each
+  judge over 100 model samples. A test that judges the swing against the output's own mean is
+  not built yet.
+- The core's input couples into the bottom plates of A and Cs. It is harmless while the input
+  moves only in p1, but it should be routed away or shielded.
 - test must be held low while rst_n is low. A test pin that is high when reset is released is
   taken as a rising edge and starts a run.
-- Supply current reached 39.9 uA with ss devices and low resistors at 1.62 V (a crossing outside
-  the three corners, ``doc/records.rst``), close to the 40 uA that the specification sets at tt.
+- The bias takes up to 47 us to start after the supply ramp (schematic, five mismatch samples at
+  every corner), where the first OTA let it start in 1.6 us, because the OTAs' long tail devices
+  load vbp.

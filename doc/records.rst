@@ -230,8 +230,9 @@ silent in transient, so this is an estimate.
      - 830.4 uV
      - 905.4 uV
 
-The total misses the specification's 400 uV. The attempts to lower it and the reason are in the
-design failures. These figures come from the first fold, which counted each OTA only at its
+These figures are those of the first design (set of 1306 units, first OTA), and the total missed
+the specification's 400 uV. The attempts to lower it and the reason are in the design failures.
+They come from the first fold, which counted each OTA only at its
 summing node. The corrected fold and its transient check follow under "Output noise, corrected
 fold and transient check".
 
@@ -442,7 +443,28 @@ with the transient check below are counted as well:
 
 The largest terms at tt are the second OTAs' p2 samples taken by E (biquad3.ota2 373 uV at vout,
 biquad1.ota2 225 uV) and the first OTAs' p1 samples on the large switched sums C + E + K1
-(biquad3.ota1 401 uV). The earlier figure of 846 uV at tt left out the output terms.
+(biquad3.ota1 401 uV). The earlier figure of 846 uV at tt left out the output terms. The table
+above is the first design (set of 1306 units, E-type plain sections, first OTA).
+
+.. list-table:: Estimate of the design as built (1315 units, F-type plain sections, quiet OTA), model bench of the CI run
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow_cold
+     - fast_hot
+   * - kT/C
+     - 170.1 uV
+     - 150.9 uV
+     - 196.6 uV
+   * - OTAs, white and flicker
+     - 219.6 uV
+     - 207.6 uV
+     - 239.5 uV
+   * - Total
+     - 277.8 uV
+     - 256.7 uV
+     - 309.9 uV
 
 Transient check
 ~~~~~~~~~~~~~~~
@@ -573,3 +595,65 @@ between seeds stayed within 10% only for the second OTA's white noise. Halving i
 four times as long. ``NOISE_MS``, ``NOISE_STEP_NS``, ``NOISE_SEEDS``, ``NOISE_PARTS`` and
 ``NOISE_JOBS`` (at most 3) set the runs, and ``NOISE_REUSE=1`` analyses a finished folder again.
 The check was run on biquad3 only, at tt only.
+
+Transient check of the F-type set with the quiet OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same check ran on the design as built (``make noise-check SECTION=biquad3``, commit c4c579e,
+schematic, tt, base seeds 1 and 2, 1680 samples from 1.51 ms at a 50 ns step). biquad3 is F type
+now (D 114, C 8, K1 22, B 103, A 21, K2 1, Cs 19) and its next-stage load is the core's K1 and K2.
+The sources from the quiet OTA's .noise are 39.9 nV/rtHz white and 47 nV/rtHz of flicker at 1 kHz.
+Each source alone through the RC low-pass read 1.065 (white) and 0.997 (flicker) of its expected
+value, and the floor with both sources off was 0.1 uV.
+
+.. list-table:: biquad3 alone, schematic, tt, capacitor set of 1315 units, quiet OTA
+   :header-rows: 1
+
+   * - OTA, part
+     - Seeds
+     - Measured
+     - Spread between seeds
+     - Estimate
+     - Measured / estimate
+   * - ota1, white
+     - 1010, 2010
+     - 21.7 uV
+     - 20.2%
+     - 23.7 uV
+     - 0.915
+   * - ota1, flicker
+     - 1011, 2011
+     - 6.8 uV
+     - 18.1%
+     - 6.4 uV
+     - 1.056
+   * - ota1, both
+     -
+     - 22.7 uV
+     -
+     - 24.5 uV
+     - 0.925
+   * - ota2, white
+     - 1020, 2020
+     - 16.2 uV
+     - 4.9%
+     - 19.0 uV
+     - 0.853
+   * - ota2, flicker
+     - 1021, 2021
+     - 4.4 uV
+     - 4.0%
+     - 4.3 uV
+     - 1.025
+   * - ota2, both
+     -
+     - 16.8 uV
+     -
+     - 19.4 uV
+     - 0.862
+
+Both OTAs agree within 20%, white and flicker together and each part on its own, and the white
+parts read high as before. The held noise at the summing nodes read 0.84 to 0.92 of the model's at
+x1 and x2. The nine runs took 791 to 1998 s each, three at a time, 4308 s of wall time on a machine
+shared with other runs, so the run times say little about the bench alone.
+

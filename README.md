@@ -32,75 +32,95 @@ chip.
 ## Results
 
 Every figure below comes from one `.ci/run` (`make check`) on a clean clone with an empty HOME,
-which ran `signoff run` on both configurations at commit e3b4372. `signoff/jorvaf.toml` ended
-SIGNOFF OPEN: every row was met except output_noise, which stands in `signoff/pending` with its
-reason. `signoff/biquad_ppf.toml` ended SIGNOFF PASS. Sources: "extracted" means the whole filter
-with the drawn core's extracted netlist (C only) and the other sections on the schematic with
-junction areas and estimated wire loads; "schematic" means a block bench without the core; "model"
-means the real-number SystemVerilog model, whose plain sections take their banks and OTAs from
-schematic simulations at the run's corner and sample and whose core is fitted to a transient of
-the extracted core in the same run; "RTL" and "routed" are the sequencer's bench and flow. The
-margin is the distance to the limit at the worst corner.
+which ran `signoff run` on both configurations at commit @COMMIT@. `signoff/jorvaf.toml` ended
+@VERDICT@, and `signoff/biquad_ppf.toml` ended SIGNOFF PASS. `signoff/pending` holds no missed
+row, only the two parts not built yet (the core's pole row and the offset-blind self-test).
+Sources: "extracted" means the whole filter with the drawn core's extracted netlist (C only) and
+the other sections on the schematic with junction areas and estimated wire loads; "schematic"
+means a block bench without the core; "model" means the real-number SystemVerilog model, whose
+plain sections take their banks and OTAs from schematic simulations at the run's corner and sample
+and whose core is fitted to a transient of the extracted core in the same run; "RTL" and "routed"
+are the sequencer's bench and flow. The margin is the distance to the limit at the worst corner.
 
 | row | limit | tt / slow_cold / fast_hot | margin | source, bench |
 |---|---|---|---|---|
-| gain_1k75 (gain at 1.75 kHz less its design value) | within 0.6 dB | +0.024 / +0.027 / +0.029 dB | 0.571 dB | extracted, `tone` |
-| stopband_tt (loss at 4.7 kHz) | at least 38 dB | 44.97 dB (tt only) | 6.97 dB | extracted, `stopband` |
-| supply_current | at most 40 uA | 33.34 uA (tt only; 29.47 and 39.71 uA at slow_cold and fast_hot) | 6.66 uA | extracted, `tone` |
-| thd_1k75 (stretch, gated at tt) | at most -50 dBc | -70.4 / -72.2 / -74.7 dBc | 20.4 dB | extracted, `tone` |
-| phase_margin (8 OTAs, both phases) | at least 55 deg | 98.3 / 108.0 / 92.4 deg | 37.4 deg | schematic, `loop` |
-| bias_startup (1 us and 1 ms ramps) | at most 100 us | 1.48 / 1.52 / 1.45 us | 98.5 us | schematic, `startup` |
-| bias_startup_mismatch (5 samples, tt) | at most 100 us | 1.60 us (sample 2) | 98.4 us | schematic, `startup` |
-| comparator_trip (project's own row) | within 15 mV | -0.48 to +0.44 / -0.37 to +0.34 / -0.46 to +0.46 mV | 14.5 mV | schematic, `comparator` |
-| comparator_trip_mismatch (5 samples, tt) | within 15 mV | -1.82 to +5.14 mV | 9.9 mV | schematic, `comparator` |
-| selftest_transistors | pass = 1 | 1 (tt only) | | extracted, `selftest` with the sequencer RTL through d_cosim |
-| selftest_time | at most 15 ms | 7.494 ms, 419 clock periods (tt only) | 7.51 ms | extracted, `selftest` |
-| attenuation_4k7 | at least 38 dB | 44.975 / 44.975 / 44.989 dB | 6.97 dB | model, `model` |
-| attenuation_4k7_stretch | at least 43 dB | as above | 1.97 dB | model, `model` |
-| passband_ripple | at most 0.7 dB | 0.610 / 0.566 / 0.573 dB | 0.090 dB | model, `model` |
-| output_noise (estimate) | at most 400 uV | **846 / 818 / 892 uV, unmet** | -492 uV | model, `model` (OTA .noise and kT/C) |
+| gain_1k75 (gain at 1.75 kHz less its design value) | within 0.6 dB | +0.003 / -0.000 / +0.003 dB | 0.597 dB | extracted, `tone` |
+| stopband_tt (loss at 4.7 kHz) | at least 38 dB | 44.98 dB (tt only) | 6.98 dB | extracted, `stopband` |
+| supply_current | at most 40 uA | 32.61 uA (tt only; 28.46 and 40.10 uA at slow_cold and fast_hot) | 7.39 uA | extracted, `tone` |
+| thd_1k75 (stretch, gated at tt) | at most -50 dBc | -64.6 / -68.1 / -60.5 dBc | 14.6 dB | extracted, `tone` |
+| phase_margin (8 OTAs, both phases) | at least 55 deg | 80.3 / 87.4 / 76.4 deg | 21.4 deg | schematic, `loop` |
+| step_phase_margin (project's own row, step path held on) | at least 55 deg | 112.3 / 118.8 / 109.5 deg | 54.5 deg | schematic, `loop_step` |
+| step_settling (project's own row, 0.8 V step into 7.8 pF, error at 8.5 us) | within 1 mV | 0.068 / 0.513 / 0.035 mV (rising, the larger) | 0.487 mV | schematic, `step` |
+| step_path_off (project's own row, step path current at 8.5 us) | at most 0.1% of its peak | 0.00014 / 0.0000011 / 0.0125% | 0.0875% | schematic, `step` |
+| ota_dc_gain (project's own row, lowest of the six plain OTAs) | at least 75 dB | 81.8 / 81.9 / 83.1 dB | 6.8 dB | schematic, `model` (characterisation) |
+| bias_startup (1 us and 1 ms ramps) | at most 100 us | 44.2 / 41.8 / 43.7 us | 55.8 us | schematic, `startup` |
+| bias_startup_mismatch (5 samples, tt) | at most 100 us | 47.4 us (sample 2) | 52.6 us | schematic, `startup` |
+| comparator_trip (project's own row) | within 15 mV | -0.06 to +0.86 / -0.47 to +0.40 / -0.31 to +0.61 mV | 14.1 mV | schematic, `comparator` |
+| comparator_trip_mismatch (5 samples, tt) | within 15 mV | -5.03 to +2.89 mV | 10.0 mV | schematic, `comparator` |
+| selftest_transistors | pass = 1 | @ST_PASS@ (tt only) | | extracted, `selftest` with the sequencer RTL through d_cosim |
+| selftest_time | at most 15 ms | @ST_TIME@ (tt only) | @ST_MARGIN@ | extracted, `selftest` |
+| attenuation_4k7 | at least 38 dB | 44.959 / 44.953 / 44.968 dB | 6.95 dB | model, `model` |
+| attenuation_4k7_stretch | at least 43 dB | as above | 1.95 dB | model, `model` |
+| passband_ripple | at most 0.7 dB | 0.585 / 0.576 / 0.559 dB | 0.115 dB | model, `model` |
+| passband_ripple_mismatch (5 samples, tt) | at most 0.7 dB | 0.532 to 0.591 dB | 0.109 dB | model, `model` |
+| output_noise (estimate) | at most 400 uV | 277.8 / 256.7 / 309.9 uV | 90.1 uV | model, `model` (OTA .noise and kT/C) |
 | selftest_model | pass = 1 | 1 / 1 / 1 | | model with the sequencer RTL, `model` |
 | selftest_model_mismatch (5 samples, tt) | pass = 1 | 1 in every sample | | model, `model` |
-| model_agreement (tt) | within 0.3 dB | +0.0016 dB (model -0.1670, transistors -0.1686) | 0.298 dB | model against extracted, `agree` |
+| model_agreement (tt) | within 0.3 dB | +0.0010 dB (model -0.1523, transistors -0.1533) | 0.299 dB | model against extracted, `agree` |
 | sequencer_bench | 0 failures | 0 (10 cases, 30,030 checks) | | RTL around the model, `sequencer` |
 | sequencer_reset | 0 unknowns | 0 | | RTL in Icarus, `sequencer` |
 | sequencer_setup (slow and fast, 5% derate) | at least 0 ns | 8033.5 ns at 56 kHz (6.79 ns at a 20 ns clock) | 8033.5 ns | routed, `flow` |
 | sequencer_hold | at least 0 ns | 0.106 ns (fast; 0.322 ns slow) | 0.106 ns | routed, `flow` |
 | sequencer_route | 0 violations | 0 | | routed, `flow` |
-| section_gain_1k75 (the core alone, `signoff/biquad_ppf.toml`) | within 0.6 dB | -0.0007 / -0.0034 / -0.0008 dB | 0.597 dB | extracted core alone, `section` |
+| section_gain_1k75 (the core alone, `signoff/biquad_ppf.toml`) | within 0.6 dB | +0.0014 to -0.006 (worst at slow_cold) dB | 0.594 dB | extracted core alone, `section` |
 
-The output noise is the one open row. Its estimate folds each OTA's .noise to vout and adds the
-kT/C of every switched capacitor, because ngspice has no periodic noise analysis. The OTAs give
-801 to 835 uV of it and kT/C 241 to 314 uV. The sizing attempts and the change that is left
-(F-type damping in biquad1 and biquad3 with a quieter OTA mirror) are in `doc/failures.rst`.
-Those figures come from the first fold, which left out the noise that other capacitors take from
-each OTA's output. The corrected fold gives 1085.8 / 1045.9 / 1150.6 uV at tt / slow_cold /
-fast_hot (`make noise`, schematic OTA and bias, not yet through the model bench), and a
-transient-noise run of biquad3 alone agrees with it within 20% for both OTAs
-(`doc/records.rst`).
+The output noise is an estimate, because ngspice has no periodic noise analysis. It folds each
+OTA's .noise through the charge equations of both phases of its section (`design/fold.tcl`), with
+every capacitor that samples an OTA's output, and adds the kT/C of every switched capacitor. At
+fast_hot kT/C gives 196.6 uV and the OTAs 239.5 uV. The first design estimated 1085.8 to 1150.6 uV
+with this fold (846 to 892 uV with the first fold, which left out the output terms). Two changes
+closed it: every plain section is F type, which cuts the switched capacitance on each first OTA's
+summing node (biquad3 from 177 to 30 units), and the quiet OTA holds about a third of the old
+OTA's noise. A transient-noise run of biquad3 alone on transistors checks the fold without using
+it, each OTA and part on its own (`make noise-check`, `doc/records.rst`).
 
-In the self-test on transistors at tt, judge A counted 22 of 64 decisions above vth, with its 8th highest strobe 106.2 mV above vth, and judge B counted none, with its highest strobe 123.5 mV below vth. On the model the nominal margins are 102 and
-126 mV at tt and 75 and 155 mV at fast_hot, and the smallest margin in the five mismatch samples is
-0.5 mV (judge A with 9 decisions where 8 are needed). Over 100 mismatch samples of the model
-(`make yield`) the self-test fails 13 of 99 good parts, because the OTAs' offsets move vout by
-about 75 mV rms (`doc/records.rst`, review case V6). The model agrees with the transistors within
-0.007 dB at 3294 Hz, near the last ripple peak (`make edge`).
+| OTA (fast_hot, `make noise`) | switched units | white at vout | flicker at vout | kT/C at vout |
+|---|---|---|---|---|
+| biquad1.ota1 | 37 | 88.0 uV | 6.2 uV | 60.1 uV |
+| biquad1.ota2 | 45 | 54.0 uV | 5.6 uV | 56.4 uV |
+| biquad2.ota1 | 66 | 105.1 uV | 9.1 uV | 76.0 uV |
+| biquad2.ota2 | 51 | 57.1 uV | 6.1 uV | 57.7 uV |
+| biquad3.ota1 | 30 | 92.1 uV | 6.2 uV | 57.1 uV |
+| biquad3.ota2 | 40 | 63.1 uV | 7.1 uV | 72.1 uV |
+| biquad_ppf.ota1 | 90 | 127.0 uV | 10.7 uV | 97.1 uV |
+| biquad_ppf.ota2 | 56 | 58.0 uV | 7.3 uV | 69.6 uV |
+
+The DC offset at vout over five mismatch samples of the transistors at tt is -13.4 to +2.2 mV
+(`make mismatch`, nominal +0.2 mV), and its sigma over 100 samples of the model is 7.2 mV
+(`make yield`), against 75 mV with the first design. The self-test passed in all 100 model
+samples, with at least 87.6 mV left on each judge. In the self-test on transistors at tt, judge A
+counted @ST_A@ of 64 decisions above vth, with its 8th highest strobe @ST_AM@ mV above vth, and
+judge B counted none, with its highest strobe @ST_BM@ mV below vth. On the model the nominal
+margins are 103.6 and 125.8 mV at tt.
 
 The drawn core has zero DRC errors (KLayout and Magic), matches its schematic and covers
-76,155 um2, with 5,401 fF of extracted wiring capacitance. Its picture is
+156,207 um2, with 9,814 fF of extracted wiring capacitance. Its picture is
 `doc/biquad_ppf_layout.png`. The routed sequencer has 273 cells and 2,350 um2 of cell area on
 sky130_fd_sc_hd. The planted faults were caught: `ota_cc_fifth` (the OTA's Miller capacitor at a
 fifth) by `phase_margin`, `biquad1_k1_transposed` (a digit swap in the capacitor table) by
 `attenuation_4k7`, `cmp_clr_late` (the comparator latch cleared a cycle late) by
-`sequencer_bench`, and `ppf_triple_mirror` (a group of core units wired to the wrong capacitor in
-the layout script) by LVS. The crossings, the mismatch samples of the whole filter, the phase
-generator's timing and the model's records are in `doc/records.rst`. The datasheet for the SoC
-team is `doc/datasheet.rst`.
+`sequencer_bench`, and `ppf_pair_count` (the layout script's pair count off by one, so a core
+capacitor is drawn two units short) by LVS. The crossings, the mismatch samples of the whole
+filter, the phase generator's timing and the model's records are in `doc/records.rst`. The
+crossings were run with the first OTA and have not been run again. The datasheet for the SoC team
+is `doc/datasheet.rst`.
 
 The design values come from the synthesis (`design/report.txt`, rounded counts with 75 dB OTAs and
-the drawn core's charge loss, no simulation): -0.193 dB at 1.75 kHz, 0.548 dB of ripple, 45.00 dB
-of loss at 4.7 kHz and 81.9 dB at 7 kHz, with 1306 capacitor units, and 1.366 dB for biquad_ppf
-alone at 1.75 kHz. Its kT/C estimate is 316.0 uV rms at fast_hot, 300 Hz to 3.4 kHz.
+the drawn core's charge loss, no simulation): -0.156 dB at 1.75 kHz, 0.533 dB of ripple, 44.99 dB
+of loss at 4.7 kHz and 82.0 dB at 7 kHz, with 1315 capacitor units, and 1.401 dB for biquad_ppf
+alone at 1.75 kHz. Its whole noise estimate, with the OTA noise model fitted to the OTA's .noise at
+fast_hot, is 320.4 uV at fast_hot, of which kT/C is 196.9 uV. The synthesis keeps the smallest
+set within 360 uV and reports the trade of units against noise.
 
 ## Use
 
