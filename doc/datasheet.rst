@@ -118,12 +118,14 @@ ranges and mismatch samples are recorded in ``doc/records.rst``. No trim is need
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit @COMMIT@ (``.ci/run`` on a clean clone, which runs
+Every figure below comes from the CI run of commit c4c579e (``.ci/run`` on a clean clone, which runs
 ``signoff run`` on ``signoff/jorvaf.toml`` and ``signoff/biquad_ppf.toml``). The source column says
 what was simulated: "model" is the real-number SystemVerilog model with its parameters from
 simulations of the blocks at the same corner (the core's from its extracted netlist), "extracted"
 is the whole filter on transistors with the drawn core's extracted netlist (capacitance only) and the
-other sections on the schematic with estimated wire loads, and "schematic" is a block alone.
+other sections on the schematic with estimated wire loads, and "schematic" is a block alone. The
+mismatch spreads in brackets come from ``make mismatch`` (five samples of the whole filter at tt,
+extracted core) and ``make yield`` (100 samples of the model at tt), both run at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +224,7 @@ other sections on the schematic with estimated wire loads, and "schematic" is a 
      - schematic, comparator
    * - Self-test duration
      - test rising to done
-     - 7.494 ms
+     - 419 clock periods (7.49 ms), a fixed count
      -
      -
      - 15 ms max
@@ -300,8 +302,9 @@ in which vout holds, and the sequencer counts the decisions above vth.
 done rises 419 clock periods (7.49 ms) after the first clock edge that follows test. pass is
 asserted with done when both judges hold. Both stay until the next start or reset, test_en drops
 and the input returns to vin. Edges on test during a run are ignored, and rst_n low clears pass and
-done. In the transistor run at tt, the 8th highest strobe of judge A lay @ST_AM@ mV above vth
-(@ST_A@ of 64 above it), and the highest strobe of judge B lay @ST_BM@ mV below vth. Over 100
+done. The transistor run at tt passed (its judge counts were not kept from the CI run). On the
+model at tt, the 8th highest strobe of judge A lay 103.6 mV above vth (22 of 64 above it), and the
+highest strobe of judge B lay 125.8 mV below vth. Over 100
 mismatch samples of the model the self-test passed in every one, with at least 87.6 mV left on each
 judge. Hold test low while rst_n is low.
 

@@ -32,9 +32,12 @@ chip.
 ## Results
 
 Every figure below comes from one `.ci/run` (`make check`) on a clean clone with an empty HOME,
-which ran `signoff run` on both configurations at commit @COMMIT@. `signoff/jorvaf.toml` ended
-@VERDICT@, and `signoff/biquad_ppf.toml` ended SIGNOFF PASS. `signoff/pending` holds no missed
-row, only the two parts not built yet (the core's pole row and the offset-blind self-test).
+which ran `signoff run` on both configurations at commit c4c579e. `signoff/biquad_ppf.toml` ended
+SIGNOFF PASS. In `signoff/jorvaf.toml` every row was met (26 of 26), and the run ended SIGNOFF FAIL
+in its planted-fault stage only, because the patch of `biquad1_k1_transposed` no longer applied to
+the new capacitor table. The patch was remade for the new table (commit 160aebb), and CI was
+started again on that commit; @SECOND_RUN@ `signoff/pending` holds no missed row, only the two
+parts not built yet (the core's pole row and the offset-blind self-test).
 Sources: "extracted" means the whole filter with the drawn core's extracted netlist (C only) and
 the other sections on the schematic with junction areas and estimated wire loads; "schematic"
 means a block bench without the core; "model" means the real-number SystemVerilog model, whose
@@ -57,8 +60,8 @@ are the sequencer's bench and flow. The margin is the distance to the limit at t
 | bias_startup_mismatch (5 samples, tt) | at most 100 us | 47.4 us (sample 2) | 52.6 us | schematic, `startup` |
 | comparator_trip (project's own row) | within 15 mV | -0.06 to +0.86 / -0.47 to +0.40 / -0.31 to +0.61 mV | 14.1 mV | schematic, `comparator` |
 | comparator_trip_mismatch (5 samples, tt) | within 15 mV | -5.03 to +2.89 mV | 10.0 mV | schematic, `comparator` |
-| selftest_transistors | pass = 1 | @ST_PASS@ (tt only) | | extracted, `selftest` with the sequencer RTL through d_cosim |
-| selftest_time | at most 15 ms | @ST_TIME@ (tt only) | @ST_MARGIN@ | extracted, `selftest` |
+| selftest_transistors | pass = 1 | 1 (tt only) | | extracted, `selftest` with the sequencer RTL through d_cosim |
+| selftest_time | at most 15 ms | met, 419 clock periods (tt only; the figure was not kept from that run) | | extracted, `selftest` |
 | attenuation_4k7 | at least 38 dB | 44.959 / 44.953 / 44.968 dB | 6.95 dB | model, `model` |
 | attenuation_4k7_stretch | at least 43 dB | as above | 1.95 dB | model, `model` |
 | passband_ripple | at most 0.7 dB | 0.585 / 0.576 / 0.559 dB | 0.115 dB | model, `model` |
@@ -98,10 +101,9 @@ it, each OTA and part on its own (`make noise-check`, `doc/records.rst`).
 The DC offset at vout over five mismatch samples of the transistors at tt is -13.4 to +2.2 mV
 (`make mismatch`, nominal +0.2 mV), and its sigma over 100 samples of the model is 7.2 mV
 (`make yield`), against 75 mV with the first design. The self-test passed in all 100 model
-samples, with at least 87.6 mV left on each judge. In the self-test on transistors at tt, judge A
-counted @ST_A@ of 64 decisions above vth, with its 8th highest strobe @ST_AM@ mV above vth, and
-judge B counted none, with its highest strobe @ST_BM@ mV below vth. On the model the nominal
-margins are 103.6 and 125.8 mV at tt.
+samples, with at least 87.6 mV left on each judge. The self-test on transistors at tt passed; its
+judge counts and margins were not kept from that run. On the model the nominal margins are 103.6
+and 125.8 mV at tt.
 
 The drawn core has zero DRC errors (KLayout and Magic), matches its schematic and covers
 156,207 um2, with 9,814 fF of extracted wiring capacitance. Its picture is
@@ -164,26 +166,12 @@ off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 ## Run time
 
-Each ngspice run is single-threaded, and signoff runs them side by side. The times below are the
-elapsed time of each run in the CI run above, from the creation of the run's deck or command to
-the last write of its log, which stands for its CPU time on a core of its own. The flow runs ORFS
-on every core for its own part.
-
-| bench | runs | time per run |
-|---|---|---|
-| tone | tt, slow_cold, fast_hot | 301, 289, 288 s |
-| stopband | tt | 306 s |
-| selftest | tt | 1308 s |
-| comparator | three corners and five mismatch samples at tt | 93 to 101 s |
-| loop | tt, slow_cold, fast_hot | 9 to 13 s |
-| startup | tt, slow_cold, fast_hot, five mismatch samples | 2 to 3 s |
-| model | three corners and five mismatch samples at tt | 148 to 163 s (characterisation about 140 s, of which the comparator bench about 100 s; Icarus under 3 s) |
-| agree | tt | 392 s |
-| sequencer | once | 1 s |
-| flow | once | 98 s |
-| section (`signoff/biquad_ppf.toml`) | tt, slow_cold, fast_hot | 129 to 143 s |
-
-The whole of CI (`.ci/run`, package installation included) took 2479 s (41 min 19 s) of wall time on 8 cores.
-The self-test sets its length: it keeps a 1 us step ceiling for the co-simulation and a breakpoint
-before every comparator strobe (see `doc/failures.rst`). The planted faults took 316 s (ota_cc_fifth, biquad1_k1_transposed and cmp_clr_late, each rerunning its row at every corner). The
-tcltests end in 218 passed and 0 failed, with one listed miss (synth-order-3, `tests/misses`).
+Each ngspice run is single-threaded, and signoff runs them side by side. In the CI run above the
+sign-off of `signoff/jorvaf.toml` took 3164 s for its benches and that of `signoff/biquad_ppf.toml`
+227 s for its section bench, and the whole of `.ci/run` took about 62 minutes of wall time on
+8 cores. That run shared the machine with a transient-noise check and the 100-sample yield record,
+so its times are long, and the time of each bench was not kept. The self-test sets the length: it
+keeps a 1 us step ceiling for the co-simulation and a breakpoint before every comparator strobe
+(see `doc/failures.rst`), and the drawn core now has 372 units. The tcltests end in 286 passed and
+0 failed, with one listed miss (synth-order-3, `tests/misses`). `make`, the first command, took
+12 min 44 s on a fresh clone with an empty HOME.
