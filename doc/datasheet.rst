@@ -252,7 +252,9 @@ run of one section on transistors checks the fold (``doc/records.rst``). The spr
 samples comes from ``make mismatch`` (five samples of the whole filter) and ``make yield`` (100
 samples of the model).
 
-The curves below are drawn by ``doc/plots.tcl`` (``make plots``) from the same CI run. The
+The curves below are drawn by ``doc/plots.tcl`` (``make plots``) from the CI run of commit e3b4372,
+which is the first design (E-type plain sections, first OTA, 1306 units). They have not been
+redrawn for the present design, whose figures are those of the table above. The
 frequency response is the model's at each corner, with the transistors' measured points (gain at
 1.75 kHz at each corner, loss at 4.7 kHz at tt) on it.
 
