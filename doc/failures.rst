@@ -407,3 +407,11 @@ OTA noise model's deck after the estimate changed
 ``make ota-noise`` stopped on "no such vector load_1.0p" once the noise bench's deck took a list of
 loads in place of a dictionary of named loads. Fix: the model's generator passes its list of loads.
 
+
+Planted capacitor-table fault that no longer applied
+----------------------------------------------------
+
+The first CI run of the new design (commit c4c579e) met every row of ``signoff/jorvaf.toml`` but
+failed in its planted-fault stage, because the patch of ``biquad1_k1_transposed`` edited the line
+of the first section's K1 as the old table had it (13 units) and no longer applied. Fix: the patch
+makes the same slip on the new table (51 typed for 15).
