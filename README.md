@@ -36,7 +36,8 @@ which ran `signoff run` on both configurations at commit c4c579e. `signoff/biqua
 SIGNOFF PASS. In `signoff/jorvaf.toml` every row was met (26 of 26), and the run ended SIGNOFF FAIL
 in its planted-fault stage only, because the patch of `biquad1_k1_transposed` no longer applied to
 the new capacitor table. The patch was remade for the new table (commit 160aebb), and CI was
-started again on that commit; @SECOND_RUN@ `signoff/pending` holds no missed row, only the two
+started again on that commit. That run passed the tcltests and `signoff/biquad_ppf.toml`, and its
+`signoff/jorvaf.toml` stage had not ended when this README was last written. `signoff/pending` holds no missed row, only the two
 parts not built yet (the core's pole row and the offset-blind self-test).
 Sources: "extracted" means the whole filter with the drawn core's extracted netlist (C only) and
 the other sections on the schematic with junction areas and estimated wire loads; "schematic"
