@@ -383,7 +383,8 @@ at tt (``startup``, schematic) where it took 1.5 us before. One mismatch sample 
 start within its 1.3 ms run. Nine fingers of 4/8 started within 26.6 us in every sample but kept
 only 72.2 dB at slow_cold. We kept nine fingers of 6/12, which start within 47.4 us in every
 sample at every corner and keep 81.6, 81.6 and 82.8 dB as a follower at tt, slow_cold and fast_hot
-(the follower of the model's characterisation copied with 7.8 pF). The OTA part is 258, 243 and
+(the follower of the model's characterisation copied with 7.8 pF). The model's characterisation
+itself reads 81.8, 81.9 and 83.1 dB. The OTA part is 258, 243 and
 283 uV (thermal 252 and 278 uV, flicker 54 uV at tt and fast_hot) at 3.93 uA an OTA at tt.
 
 Note that the step path overshoots on the largest rising step. With the tail of 8/16 and 0.8 V
