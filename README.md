@@ -36,8 +36,8 @@ which ran `signoff run` on both configurations at commit c4c579e. `signoff/biqua
 SIGNOFF PASS. In `signoff/jorvaf.toml` every row was met (26 of 26), and the run ended SIGNOFF FAIL
 in its planted-fault stage only, because the patch of `biquad1_k1_transposed` no longer applied to
 the new capacitor table. The patch was remade for the new table (commit 160aebb), and CI was
-started again on that commit. That run passed the tcltests and `signoff/biquad_ppf.toml`, and its
-`signoff/jorvaf.toml` stage had not ended when this README was last written. `signoff/pending` holds no missed row, only the two
+started again on that commit: exit 0, tcltests 286 passed and 0 failed, `signoff/biquad_ppf.toml`
+SIGNOFF PASS and `signoff/jorvaf.toml` SIGNOFF PASS, with every planted fault caught. `signoff/pending` holds no missed row, only the two
 parts not built yet (the core's pole row and the offset-blind self-test).
 Sources: "extracted" means the whole filter with the drawn core's extracted netlist (C only) and
 the other sections on the schematic with junction areas and estimated wire loads; "schematic"
@@ -62,7 +62,7 @@ are the sequencer's bench and flow. The margin is the distance to the limit at t
 | comparator_trip (project's own row) | within 15 mV | -0.06 to +0.86 / -0.47 to +0.40 / -0.31 to +0.61 mV | 14.1 mV | schematic, `comparator` |
 | comparator_trip_mismatch (5 samples, tt) | within 15 mV | -5.03 to +2.89 mV | 10.0 mV | schematic, `comparator` |
 | selftest_transistors | pass = 1 | 1 (tt only) | | extracted, `selftest` with the sequencer RTL through d_cosim |
-| selftest_time | at most 15 ms | met, 419 clock periods (tt only; the figure was not kept from that run) | | extracted, `selftest` |
+| selftest_time | at most 15 ms | 7.494 ms, 419 clock periods (tt only; second run) | 7.51 ms | extracted, `selftest` |
 | attenuation_4k7 | at least 38 dB | 44.959 / 44.953 / 44.968 dB | 6.95 dB | model, `model` |
 | attenuation_4k7_stretch | at least 43 dB | as above | 1.95 dB | model, `model` |
 | passband_ripple | at most 0.7 dB | 0.585 / 0.576 / 0.559 dB | 0.115 dB | model, `model` |
@@ -102,8 +102,9 @@ it, each OTA and part on its own (`make noise-check`, `doc/records.rst`).
 The DC offset at vout over five mismatch samples of the transistors at tt is -13.4 to +2.2 mV
 (`make mismatch`, nominal +0.2 mV), and its sigma over 100 samples of the model is 7.2 mV
 (`make yield`), against 75 mV with the first design. The self-test passed in all 100 model
-samples, with at least 87.6 mV left on each judge. The self-test on transistors at tt passed; its
-judge counts and margins were not kept from that run. On the model the nominal margins are 103.6
+samples, with at least 87.6 mV left on each judge. In the self-test on transistors at tt (second
+CI run), judge A counted 20 of 64 decisions above vth, with its 8th highest strobe 105.6 mV above
+vth, and judge B counted none, with its highest strobe 124.6 mV below vth. On the model the nominal margins are 103.6
 and 125.8 mV at tt.
 
 The drawn core has zero DRC errors (KLayout and Magic), matches its schematic and covers
