@@ -62,7 +62,9 @@ Pins
    * - vout
      - analog out
      - vcm +/- 0.4 V
-     - sampled-data output, settled in the first half of each clock period, into the codec (2 pF)
+     - sampled-data output into the codec (2 pF), valid at the end of p1 (the first half of each
+       clock period), where the codec samples it. It moves again in the first part of p2, and a
+       sample taken there misses the gain at 1.75 kHz.
    * - vcm
      - analog in
      - vdd/2
@@ -269,8 +271,9 @@ Self-test
 
 A rising edge on test, taken through a two-stage synchroniser, starts the sequence. The sequencer
 asserts test_en, so the input multiplexer disconnects vin and feeds a square wave between vcm and
-vtst. The comparator is strobed once a clock period while cmp_en is asserted, in the half period
-in which vout holds, and the sequencer counts the decisions above vth.
+vtst. The comparator is strobed once a clock period while cmp_en is asserted, at the rise of p2,
+before p2d lets vout move, so it judges vout as it stood at the end of p1 (see vout under Pins),
+and the sequencer counts the decisions above vth.
 
 .. list-table::
    :header-rows: 1

@@ -350,3 +350,9 @@ does not exist yet, the table says so, and the item stands in ``signoff/pending`
      - Not built yet: the core's fitted pole radius and angle against targets at each corner's OTA
        gain.
      - none yet (``signoff/pending``: core_pole_row)
+   * - D1
+     - Ct, switched onto vout at p2d, moves it early in p2; a codec sample there misses the gain
+       row.
+     - moderate
+     - The pin table gives vout valid at the end of p1.
+     - ``tone`` reads vout there

@@ -159,7 +159,7 @@ module jorvaf_model (
         .out_step, .out_bias, .out(vout));
 
     // SELF-TEST
-    // strobed in p2, while vout holds
+    // strobed at the rise of p2, on vout as it stood at the end of p1
     assign p2 = ~clk;
 
     comparator xtest (.inp(vout), .inn(vth), .clk(p2), .en(cmp_en), .clr(cmp_clr), .trip(comparator_trip),

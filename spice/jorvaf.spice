@@ -23,7 +23,7 @@ xs3 s2 s3 vcm p1 p1b p1d p1db p2 p2b p2d p2db vbp vdd vss biquad3
 xs4 s3 vout vcm p1 p1b p1d p1db p2 p2b p2d p2db vbp vdd vss biquad_ppf
 
 * SELF-TEST
-* strobed in p2, while vout holds
+* strobed at the rise of p2, before p2d lets vout move, so it judges vout as at the end of p1
 xtest vout vth p2 cmp_en cmp_clr decision vdd vss test_comparator
 * the input multiplexer's switched load kicks vtst at every level change
 xdtst vtst vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
