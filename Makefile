@@ -60,13 +60,19 @@ build/layout/biquad_ppf.gds: layout/biquad_ppf.tcl design/captable.csv $(CORE_SO
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biquad_ppf.tcl </dev/null >build/layout.log 2>&1 || true
 	@test -s $@ || { tail -n 5 build/layout.log >&2; echo "layout of biquad_ppf not written" >&2; exit 1; }
 
-# the core with its children for LVS; the OTA's estimated wire loads are dropped
+# the core with its children for LVS. The layout's wiring is extracted, so the OTA's estimated wire
+# loads are dropped, and the stripped copy takes a name of its own, ota_lvs, so that it never
+# redefines the cells' ota in a deck that reads both netlists
 build/cells/biquad_ppf.spice: $(CORE_SOURCES)
 	@mkdir -p build/cells
-	{ cat spice/biquad_ppf.spice spice/switches.spice; \
+	{ sed '/^x/s/ ota$$/ ota_lvs/' spice/biquad_ppf.spice; \
+	  cat spice/switches.spice; \
 	  awk '/^\.subckt biquad_ppf_/,/^\.ends/' spice/banks.spice; \
-	  grep -v '^[Cc]' build/cells/ota.spice; \
-	  cat build/cells/tgate.spice; } >$@
+	  grep -v '^[Cc]' build/cells/ota.spice | sed 's/^\.subckt ota /.subckt ota_lvs /'; \
+	  cat build/cells/tgate.spice; } >$@.tmp
+	@if grep -q '^x.* ota$$' $@.tmp || ! grep -q '^\.subckt ota_lvs ' $@.tmp; then \
+	    echo "the core's LVS netlist still names the cells' ota" >&2; rm -f $@.tmp; exit 1; fi
+	@mv $@.tmp $@
 
 layout-png: build/layout/biquad_ppf.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/biquad_ppf_layout.png
@@ -89,7 +95,8 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 check: synth-check netlists rtl tests signoff
 	@tail -n 1 build/tests.log
 
-tests:
+# the netlist test reads the block's netlists as the build writes them
+tests: netlists build/cells/biquad_ppf.spice
 	@mkdir -p build
 	set -o pipefail; tclsh tests/all.tcl 2>&1 | tee build/tests.log
 

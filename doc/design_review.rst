@@ -356,3 +356,8 @@ does not exist yet, the table says so, and the item stands in ``signoff/pending`
      - moderate
      - The pin table gives vout valid at the end of p1.
      - ``tone`` reads vout there
+   * - D2
+     - The core's LVS netlist defined a stripped ``ota``, so file order chose which OTA a deck got.
+     - minor
+     - The stripped copy is ``ota_lvs``.
+     - ``tests/netlists.test``

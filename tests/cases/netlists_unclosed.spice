@@ -1,0 +1,3 @@
+* a subcircuit that the file never closes
+.subckt tgate a b ctl ctlb vdd vss
+XM1 a ctl b vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
