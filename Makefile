@@ -65,12 +65,12 @@ build/layout/biquad_ppf.gds: layout/biquad_ppf.tcl design/captable.csv $(CORE_SO
 # redefines the cells' ota in a deck that reads both netlists
 build/cells/biquad_ppf.spice: $(CORE_SOURCES)
 	@mkdir -p build/cells
-	{ sed '/^x/s/ ota$$/ ota_lvs/' spice/biquad_ppf.spice; \
+	{ sed '/^[xX]/s/ ota$$/ ota_lvs/' spice/biquad_ppf.spice; \
 	  cat spice/switches.spice; \
 	  awk '/^\.subckt biquad_ppf_/,/^\.ends/' spice/banks.spice; \
 	  grep -v '^[Cc]' build/cells/ota.spice | sed 's/^\.subckt ota /.subckt ota_lvs /'; \
 	  cat build/cells/tgate.spice; } >$@.tmp
-	@if grep -q '^x.* ota$$' $@.tmp || ! grep -q '^\.subckt ota_lvs ' $@.tmp; then \
+	@if grep -q '^[xX].* ota$$' $@.tmp || ! grep -q '^\.subckt ota_lvs ' $@.tmp; then \
 	    echo "the core's LVS netlist still names the cells' ota" >&2; rm -f $@.tmp; exit 1; fi
 	@mv $@.tmp $@
 
