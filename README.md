@@ -174,6 +174,6 @@ sign-off of `signoff/jorvaf.toml` took 3164 s for its benches and that of `signo
 8 cores. That run shared the machine with a transient-noise check and the 100-sample yield record,
 so its times are long, and the time of each bench was not kept. The self-test sets the length: it
 keeps a 1 us step ceiling for the co-simulation and a breakpoint before every comparator strobe
-(see `doc/failures.rst`), and the drawn core now has 372 units. The tcltests end in 286 passed and
-0 failed, with one listed miss (synth-order-3, `tests/misses`). `make`, the first command, took
+(see `doc/failures.rst`), and the drawn core now has 372 units. The tcltests of that run ended in
+286 passed and 0 failed, with one listed miss (synth-order-3, `tests/misses`). `make`, the first command, took
 12 min 44 s on a fresh clone with an empty HOME.
